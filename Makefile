@@ -1,0 +1,44 @@
+CONFIG := signoff/sampler.toml
+VVP := build/rtl/sequencer_cosim.vvp
+RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
+CORNERS := tt slow_cold fast_hot
+
+.PHONY: all rtl netlists sweep test tcltest signoff margin preamp settling pedestal-edges crossings clean
+
+all: rtl netlists
+
+# BUILD
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
+
+# The string is written by its script, so the committed copy must match it.
+netlists:
+	tclsh scripts/dac_netlist.tcl | cmp - circuits/dac.spice
+
+# MAIN JOB
+sweep: rtl
+	signoff sim $(CONFIG) sweep --corner tt
+
+# TESTS
+test: all
+	tclsh tests/all.tcl
+	signoff run $(CONFIG)
+
+tcltest: rtl
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+# REVIEW RUNS
+margin:
+	tclsh scripts/margin_table.tcl
+
+settling:
+	tclsh scripts/run_deck.tcl slow_cold benches/settling.sp
+
+clean:
+	rm -rf build

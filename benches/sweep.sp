@@ -1,0 +1,164 @@
+sampler coarse sweep with the sequencer in d_cosim
+
+* SUPPLIES AND REFERENCES
+vdd vddq 0 {vdd}
+vreflo reflo 0 {vreflo}
+vrefhi refhi 0 {vrefhi}
+
+* RAIL BOUNCE
+* 150 mV at 5/12 of the sample rate, so twelve decisions visit twelve phases
+* 30 degrees apart. The phase puts every sampling instant 1.5 degrees past a
+* multiple of 30 degrees: sh falls about 0.1 ns after the clk edge at 10 ns
+* (75.75 degrees of the bounce), hence -74.25 degrees at t = 0.
+.param fbounce={50e6 * 5 / 12}
+vrail rail_src 0 sin({vrail} 0.15 {fbounce} 0 0 -74.25)
+rrail rail_src rail 10
+
+* CLOCK, RESET AND START
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+vrst rst_n_a 0 pwl(0 0 30n 0 30.1n {vdd})
+* start is seen at the 60 ns edge, which releases pd
+vstart start_a 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0)
+
+* SEQUENCER
+* Every bridge has its own delay and edges, because XSPICE would otherwise
+* add 1 ns.
+.model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=100p t_fall=100p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=100p
+
+ainputs [clk rst_n_a start_a cmp] [clk_d rst_n_d start_d cmp_d] in_bridge
+aseq [clk_d rst_n_d start_d cmp_d] [pd_d busy_d valid_d index5_d index4_d index3_d index2_d
++ index1_d index0_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ tap63_d tap62_d tap61_d tap60_d tap59_d tap58_d tap57_d tap56_d tap55_d tap54_d tap53_d
++ tap52_d tap51_d tap50_d tap49_d tap48_d tap47_d tap46_d tap45_d tap44_d tap43_d tap42_d
++ tap41_d tap40_d tap39_d tap38_d tap37_d tap36_d tap35_d tap34_d tap33_d tap32_d tap31_d
++ tap30_d tap29_d tap28_d tap27_d tap26_d tap25_d tap24_d tap23_d tap22_d tap21_d tap20_d
++ tap19_d tap18_d tap17_d tap16_d tap15_d tap14_d tap13_d tap12_d tap11_d tap10_d tap9_d tap8_d
++ tap7_d tap6_d tap5_d tap4_d tap3_d tap2_d tap1_d tap0_d] sequencer
+aflags [pd_d busy_d valid_d index5_d index4_d index3_d index2_d index1_d index0_d count7_d
++ count6_d count5_d count4_d count3_d count2_d count1_d count0_d] [pd_line busy valid index5
++ index4 index3 index2 index1 index0 count7 count6 count5 count4 count3 count2 count1 count0]
++ out_bridge
+ataps [tap63_d tap62_d tap61_d tap60_d tap59_d tap58_d tap57_d tap56_d tap55_d tap54_d tap53_d
++ tap52_d tap51_d tap50_d tap49_d tap48_d tap47_d tap46_d tap45_d tap44_d tap43_d tap42_d
++ tap41_d tap40_d tap39_d tap38_d tap37_d tap36_d tap35_d tap34_d tap33_d tap32_d tap31_d
++ tap30_d tap29_d tap28_d tap27_d tap26_d tap25_d tap24_d tap23_d tap22_d tap21_d tap20_d
++ tap19_d tap18_d tap17_d tap16_d tap15_d tap14_d tap13_d tap12_d tap11_d tap10_d tap9_d tap8_d
++ tap7_d tap6_d tap5_d tap4_d tap3_d tap2_d tap1_d tap0_d] [tap63_line tap62_line tap61_line
++ tap60_line tap59_line tap58_line tap57_line tap56_line tap55_line tap54_line tap53_line
++ tap52_line tap51_line tap50_line tap49_line tap48_line tap47_line tap46_line tap45_line
++ tap44_line tap43_line tap42_line tap41_line tap40_line tap39_line tap38_line tap37_line
++ tap36_line tap35_line tap34_line tap33_line tap32_line tap31_line tap30_line tap29_line
++ tap28_line tap27_line tap26_line tap25_line tap24_line tap23_line tap22_line tap21_line
++ tap20_line tap19_line tap18_line tap17_line tap16_line tap15_line tap14_line tap13_line
++ tap12_line tap11_line tap10_line tap9_line tap8_line tap7_line tap6_line tap5_line tap4_line
++ tap3_line tap2_line tap1_line tap0_line] out_bridge
+
+* DRIVING CELLS
+* 2 kohm on each line stands for the standard cell that drives it
+rpd pd_line pd 2k
+rtap0 tap0_line tap0 2k
+rtap1 tap1_line tap1 2k
+rtap2 tap2_line tap2 2k
+rtap3 tap3_line tap3 2k
+rtap4 tap4_line tap4 2k
+rtap5 tap5_line tap5 2k
+rtap6 tap6_line tap6 2k
+rtap7 tap7_line tap7 2k
+rtap8 tap8_line tap8 2k
+rtap9 tap9_line tap9 2k
+rtap10 tap10_line tap10 2k
+rtap11 tap11_line tap11 2k
+rtap12 tap12_line tap12 2k
+rtap13 tap13_line tap13 2k
+rtap14 tap14_line tap14 2k
+rtap15 tap15_line tap15 2k
+rtap16 tap16_line tap16 2k
+rtap17 tap17_line tap17 2k
+rtap18 tap18_line tap18 2k
+rtap19 tap19_line tap19 2k
+rtap20 tap20_line tap20 2k
+rtap21 tap21_line tap21 2k
+rtap22 tap22_line tap22 2k
+rtap23 tap23_line tap23 2k
+rtap24 tap24_line tap24 2k
+rtap25 tap25_line tap25 2k
+rtap26 tap26_line tap26 2k
+rtap27 tap27_line tap27 2k
+rtap28 tap28_line tap28 2k
+rtap29 tap29_line tap29 2k
+rtap30 tap30_line tap30 2k
+rtap31 tap31_line tap31 2k
+rtap32 tap32_line tap32 2k
+rtap33 tap33_line tap33 2k
+rtap34 tap34_line tap34 2k
+rtap35 tap35_line tap35 2k
+rtap36 tap36_line tap36 2k
+rtap37 tap37_line tap37 2k
+rtap38 tap38_line tap38 2k
+rtap39 tap39_line tap39 2k
+rtap40 tap40_line tap40 2k
+rtap41 tap41_line tap41 2k
+rtap42 tap42_line tap42 2k
+rtap43 tap43_line tap43 2k
+rtap44 tap44_line tap44 2k
+rtap45 tap45_line tap45 2k
+rtap46 tap46_line tap46 2k
+rtap47 tap47_line tap47 2k
+rtap48 tap48_line tap48 2k
+rtap49 tap49_line tap49 2k
+rtap50 tap50_line tap50 2k
+rtap51 tap51_line tap51 2k
+rtap52 tap52_line tap52 2k
+rtap53 tap53_line tap53 2k
+rtap54 tap54_line tap54 2k
+rtap55 tap55_line tap55 2k
+rtap56 tap56_line tap56 2k
+rtap57 tap57_line tap57 2k
+rtap58 tap58_line tap58 2k
+rtap59 tap59_line tap59 2k
+rtap60 tap60_line tap60 2k
+rtap61 tap61_line tap61 2k
+rtap62 tap62_line tap62 2k
+rtap63 tap63_line tap63 2k
+
+.include circuits/sampler.spice
+xdut rail reflo refhi clk pd
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
++ tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39
++ tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47
++ tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55
++ tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
++ cmp vddq 0 sampler
+
+.nodeset v(xdut.xcore.xlat.q)=0 v(xdut.xcore.xlat.qb)={vdd}
+
+.control
+save v(valid) v(busy) v(pd) v(cmp) v(vddq) v(xdut.sh) v(tap8)
++ v(index5) v(index4) v(index3) v(index2) v(index1) v(index0)
++ v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+tran 20p 2560n
+echo "sample_phase_deg = 1.5"
+
+* TAP CHANGE
+* Tap 8 must move while the S/H tracks, well before the next sample
+let half = v(vddq)[0] / 2
+meas tran t_tap8 when v(tap8)=$&half rise=1
+meas tran sh_at_tap8 find v(xdut.sh) at=$&t_tap8
+meas tran t_next_sample when v(xdut.sh)=$&half fall=1 td=$&t_tap8
+let tap_settle_ns = (t_next_sample - t_tap8) * 1e9
+let tap_in_track = sh_at_tap8 / half / 2
+echo "tap_settle_ns = $&tap_settle_ns"
+echo "tap_in_track = $&tap_in_track"
+
+set wr_singlescale
+set wr_vecnames
+wrdata sweep_out.txt v(valid) v(index5) v(index4) v(index3) v(index2) v(index1) v(index0) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+.endc
+.end

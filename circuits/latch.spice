@@ -1,0 +1,52 @@
+.subckt latch inp inn lat cmp vddq vss
+
+* CLOCK INVERTER
+xclkp latb lat vddq vddq sg13_lv_pmos w=3u l=0.13u  ; drives the tail gate and four reset gates, about 12 fF
+xclkn latb lat vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* TAIL SWITCH
+xtail tail latb vddq vddq sg13_lv_pmos w=4u l=0.13u  ; on while lat is high
+
+* INPUT PAIR
+* The pair sits in its own well on the tail, like the preamp pair.
+xin1 pside inp tail tail sg13_lv_pmos w=4u l=0.3u ng=2  ; 1.2 um2, 2.8 mV pair sigma
+xin2 nside inn tail tail sg13_lv_pmos w=4u l=0.3u ng=2  ; same, 5 fF of gate on each preamp output
+
+* CROSS-COUPLED PAIRS
+xcrossp1 outa outb pside vddq sg13_lv_pmos w=2u l=0.2u  ; 0.2 um over minimum length for matching
+xcrossp2 outb outa nside vddq sg13_lv_pmos w=2u l=0.2u
+xcrossn1 outa outb vss vss sg13_lv_nmos w=1u l=0.2u
+xcrossn2 outb outa vss vss sg13_lv_nmos w=1u l=0.2u
+
+* RESET
+xresetp1 pside latb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; pulls the pair drains to vss while lat is low
+xresetp2 nside latb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xreseto1 outa latb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xreseto2 outb latb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* OUTPUT INVERTERS
+* Both outputs rest low, so they are inverted into the active-low set and reset inputs.
+xinvap seta outa vddq vddq sg13_lv_pmos w=1u l=0.13u  ; equal loads on both outputs
+xinvan seta outa vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvbp setb outb vddq vddq sg13_lv_pmos w=1u l=0.13u
+xinvbn setb outb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* NAND SR LATCH
+* outb wins when inp is above inn, which pulls setb low and sets q.
+xnandqp1 q setb vddq vddq sg13_lv_pmos w=1u l=0.13u
+xnandqp2 q qb vddq vddq sg13_lv_pmos w=1u l=0.13u
+xnandqn1 q setb stackq vss sg13_lv_nmos w=1u l=0.13u
+xnandqn2 stackq qb vss vss sg13_lv_nmos w=1u l=0.13u
+xnandbp1 qb seta vddq vddq sg13_lv_pmos w=1u l=0.13u
+xnandbp2 qb q vddq vddq sg13_lv_pmos w=1u l=0.13u
+xnandbn1 qb seta stackb vss sg13_lv_nmos w=1u l=0.13u
+xnandbn2 stackb q vss vss sg13_lv_nmos w=1u l=0.13u
+
+* OUTPUT BUFFER
+xbufp cmp qb vddq vddq sg13_lv_pmos w=2u l=0.13u  ; cmp = not qb = q
+xbufn cmp qb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* WIRE LOADS
+xwire_cmp cmp vss cparasitic c=3f  ; estimated wire load
+
+.ends latch

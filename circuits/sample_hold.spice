@@ -1,0 +1,20 @@
+.subckt sample_hold a held sh shb vddq vss
+
+* SWITCH
+* The NMOS carries the signal at 0.2 to 0.4 V. 8 um keeps Ron near 400 ohm at
+* a = 0.3 V in slow_cold, and minimum length keeps the channel charge low.
+xmn a sh held vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmp a shb held vddq sg13_lv_pmos w=2u l=0.13u ng=1   ; nearly off below 0.4 V, kept small
+
+* DUMMY SWITCH
+* Source and drain on held, driven by the opposite phases. The NMOS is 45
+* percent of the switch rather than half, because the switch leaves slightly
+* less than half of its channel charge on held and shb lags sh by one
+* inverter. At exactly half the pedestal sat near +3 mV at every corner.
+xdn held shb held vss sg13_lv_nmos w=3.6u l=0.13u ng=1
+xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
+
+* HOLD CAPACITOR
+xch held vss cap_cmim w=11.5u l=11.5u   ; 200 fF
+
+.ends sample_hold

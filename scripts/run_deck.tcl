@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# Runs one deck by hand at one corner: tclsh scripts/run_deck.tcl CORNER DECK ?NAME=VALUE ...?
+
+# CORNERS
+# process, passives, supply, temperature. The first three are the corners of
+# the specification, the others the crossings its ranges allow.
+set corners {
+    tt          {tt typ 1.2  27}
+    slow_cold   {ss wcs 1.08 -40}
+    fast_hot    {ff bcs 1.32 125}
+    slow_hot    {ss wcs 1.08 125}
+    fast_hot_lv {ff bcs 1.08 125}
+    fast_cold   {ff bcs 1.32 -40}
+    sf          {sf typ 1.2  27}
+    fs          {fs typ 1.2  27}
+    slow_bcs    {ss bcs 1.2  27}
+    fast_wcs    {ff wcs 1.2  27}
+}
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh scripts/run_deck.tcl CORNER DECK ?NAME=VALUE ...?"
+    exit 2
+}
+lassign $argv corner deck
+set overrides [lrange $argv 2 end]
+if {![dict exists $corners $corner]} {
+    puts stderr "unknown corner $corner, known: [dict keys $corners]"
+    exit 2
+}
+if {![file readable $deck]} {
+    puts stderr "no deck $deck"
+    exit 2
+}
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set"
+    exit 2
+}
+lassign [dict get $corners $corner] process passives vdd temp
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+set root [pwd]
+
+# RUN FOLDER
+set name [file rootname [file tail $deck]]
+set folder [file join $root build decks $name.$corner]
+file mkdir $folder
+set init [open [file join $folder .spiceinit] w]
+puts $init "set num_threads=1"
+puts $init "set ng_nomodcheck"
+foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+    puts $init "osdi [file join $kit osdi $model.osdi]"
+}
+puts $init "setcs sourcepath = ( \$sourcepath $root )"
+close $init
+
+# DECK
+set params [dict create vdd $vdd vrail 1.2 vreflo 0.2 vrefhi 0.4]
+foreach override $overrides {
+    if {![regexp {^(\w+)=(\S+)$} $override -> key value]} {
+        puts stderr "bad parameter $override"
+        exit 2
+    }
+    dict set params $key $value
+}
+set source [open $deck r]
+set body [split [read $source] "\n"]
+close $source
+set out [open [file join $folder run.sp] w]
+puts $out "[lindex $body 0] at $corner"
+puts $out ".lib [file join $kit models cornerMOSlv.lib] mos_$process"
+puts $out ".lib [file join $kit models cornerRES.lib] res_$passives"
+puts $out ".lib [file join $kit models cornerCAP.lib] cap_$passives"
+puts $out ".temp $temp"
+dict for {key value} $params {
+    puts $out ".param $key=$value"
+}
+puts $out ".option reltol=1e-4 method=gear"
+foreach cell {core dac bias clockgen} {
+    puts $out ".include [file join $root circuits $cell.spice]"
+}
+puts $out [join [lrange $body 1 end] "\n"]
+close $out
+
+# SIMULATION
+cd $folder
+if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
+    puts stderr "ngspice failed at $corner, see [file join $folder run.log]"
+    exit 1
+}
+set log [open run.log r]
+set failed 0
+foreach line [split [read $log] "\n"] {
+    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+        puts "$corner $key = $value"
+    }
+    if {[regexp {^Error|Simulation interrupted|failed!$|timestep too small} $line]} {
+        set failed 1
+    }
+}
+close $log
+if {$failed} {
+    puts stderr "errors in [file join $folder run.log]"
+    exit 1
+}
