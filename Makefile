@@ -3,7 +3,7 @@ VVP := build/rtl/sequencer_cosim.vvp
 RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all rtl netlists sweep test tcltest signoff margin preamp settling pedestal-edges crossings clean
+.PHONY: all rtl netlists sweep test tcltest signoff cpu margin preamp settling pedestal-edges crossings clean
 
 all: rtl netlists
 
@@ -26,6 +26,7 @@ sweep: rtl
 test: all
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
+	tclsh scripts/cpu_table.tcl
 
 tcltest: rtl
 	tclsh tests/all.tcl
@@ -33,12 +34,21 @@ tcltest: rtl
 signoff: all
 	signoff run $(CONFIG)
 
+cpu:
+	tclsh scripts/cpu_table.tcl
+
 # REVIEW RUNS
 margin:
 	tclsh scripts/margin_table.tcl
+
+preamp:
+	for corner in fast_hot tt slow_cold; do tclsh scripts/run_deck.tcl $$corner benches/preamp.sp || exit 1; done
 
 settling:
 	tclsh scripts/run_deck.tcl slow_cold benches/settling.sp
 
 clean:
 	rm -rf build
+
+pedestal-edges:
+	tclsh scripts/run_deck.tcl fast_hot benches/pedestal_edges.sp

@@ -75,6 +75,7 @@ if fail = 0
 else
   echo "attenuator_ac: gain or impedance not measured, figures withheld"
 end
+rusage time
 .endc
 
 .end

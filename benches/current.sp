@@ -54,5 +54,6 @@ let active_ua = quiet_ua + rail_ua
 echo "quiet_ua = $&quiet_ua"
 echo "rail_ua = $&rail_ua"
 echo "active_ua = $&active_ua"
+rusage time
 .endc
 .end

@@ -49,7 +49,7 @@ xwire_cmp cmp vss cparasitic c=5f
 .nodeset v(xcore.xlat.q)={vdd} v(xcore.xlat.qb)=0
 
 .control
-save v(cmp) v(lat) v(vddq) v(rail_src)
+save v(cmp) v(lat) v(vddq) v(rail_src) v(xcore.held)
 set fail = 0
 
 * TRIP SEARCH
@@ -102,6 +102,13 @@ foreach stage 0 1
   end
   let value = $start + $step * (flip - 0.5)
   set trip = $&value
+  let tk = flip * 20e-9 + 10.9e-9
+  let value = -1
+  meas tran value find v(xcore.held) at=$&tk
+  if value lt 0
+    set fail = 1
+  end
+  set held = $&value
 end
 
 * TOGGLE
@@ -144,11 +151,14 @@ end
 if $fail = 0
   let decision_ns = worst * 1e9
   let trip_mv = $trip * 1e3
+  let held_mv = $held * 1e3
   echo "decision_ns = $&decision_ns"
   echo "trip_mv = $&trip_mv"
+  echo "held_mv = $&held_mv"
 else
   echo "decision: no valid trip point or toggle, figure withheld"
 end
+rusage time
 .endc
 
 .end

@@ -85,6 +85,7 @@ if fail = 0
 else
   echo "pedestal: sample or latch edge not found, figure withheld"
 end
+rusage time
 .endc
 
 .end

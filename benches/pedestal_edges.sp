@@ -1,14 +1,6 @@
 hold pedestal against the sh fall time, fast_hot, 0.2 V held
 
-.lib cornerMOSlv.lib mos_ff
-.lib cornerRES.lib res_bcs
-.lib cornerCAP.lib cap_bcs
-.temp 125
-.param vdd=1.32 vheld=0.2 tedge=50p
-
-* Runs in build/pedestal_edges beside a copy of the PDK's .spiceinit, so the
-* include is relative to that folder.
-.include ../../circuits/core.spice
+.param vheld=0.2 tedge=50p
 
 * SUPPLIES
 vdd vddq 0 {vdd}

@@ -21,5 +21,6 @@ tran 2n 2u uic
 meas tran i_start find i(vsense) at=2u
 let bias_ua = i_start * 1e6
 echo "bias_ua = $&bias_ua"
+rusage time
 .endc
 .end

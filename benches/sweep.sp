@@ -25,7 +25,7 @@ vstart start_a 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0)
 * Every bridge has its own delay and edges, because XSPICE would otherwise
 * add 1 ns.
 .model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0
 + input_load=1f t_rise=100p t_fall=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=100p
 
@@ -59,7 +59,13 @@ ataps [tap63_d tap62_d tap61_d tap60_d tap59_d tap58_d tap57_d tap56_d tap55_d t
 
 * DRIVING CELLS
 * 2 kohm on each line stands for the standard cell that drives it
-rpd pd_line pd 2k
+* The bridges read 0 until the sequencer's first event, which would leave the
+* operating point with pd low and no tap selected, so vth floats and the
+* operating point fails. A power-on pulse holds pd high through it, as reset
+* does on chip.
+vpor por 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+bpd pd_drive 0 v = max(v(pd_line), v(por))
+rpd pd_drive pd 2k
 rtap0 tap0_line tap0 2k
 rtap1 tap1_line tap1 2k
 rtap2 tap2_line tap2 2k
@@ -160,5 +166,6 @@ echo "tap_in_track = $&tap_in_track"
 set wr_singlescale
 set wr_vecnames
 wrdata sweep_out.txt v(valid) v(index5) v(index4) v(index3) v(index2) v(index1) v(index0) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+rusage time
 .endc
 .end

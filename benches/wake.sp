@@ -82,5 +82,6 @@ meas tran t_decide when v(xdut.lat)=$&half rise=1 td=$&t_sample
 let wake_ns = (t_decide - t_release) * 1e9
 echo "first_good_cycle = $&first_good"
 echo "wake_ns = $&wake_ns"
+rusage time
 .endc
 .end

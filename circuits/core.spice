@@ -13,6 +13,4 @@ xlat outp outn lat cmp vddq vss latch
 * Estimated wire loads until the core is drawn
 xwire_a a vss cparasitic c=2f
 xwire_held held vss cparasitic c=2f
-xwire_outp outp vss cparasitic c=2f
-xwire_outn outn vss cparasitic c=2f
 .ends core

@@ -9,14 +9,16 @@ xtail tail latb vddq vddq sg13_lv_pmos w=4u l=0.13u  ; on while lat is high
 
 * INPUT PAIR
 * The pair sits in its own well on the tail, like the preamp pair.
-xin1 pside inp tail tail sg13_lv_pmos w=4u l=0.3u ng=2  ; 1.2 um2, 2.8 mV pair sigma
-xin2 nside inn tail tail sg13_lv_pmos w=4u l=0.3u ng=2  ; same, 5 fF of gate on each preamp output
+xin1 pside inp tail tail sg13_lv_pmos w=8u l=0.3u ng=2  ; 2.4 um2, 2 mV pair sigma
+xin2 nside inn tail tail sg13_lv_pmos w=8u l=0.3u ng=2  ; same
 
 * CROSS-COUPLED PAIRS
-xcrossp1 outa outb pside vddq sg13_lv_pmos w=2u l=0.2u  ; 0.2 um over minimum length for matching
-xcrossp2 outb outa nside vddq sg13_lv_pmos w=2u l=0.2u
-xcrossn1 outa outb vss vss sg13_lv_nmos w=1u l=0.2u
-xcrossn2 outb outa vss vss sg13_lv_nmos w=1u l=0.2u
+* The NMOS pair dominated the offset at minimum size, so it is 2 um2. A
+* longer PMOS pair made the offset worse, because it regenerates later.
+xcrossp1 outa outb pside vddq sg13_lv_pmos w=3u l=0.2u  ; 0.6 um2
+xcrossp2 outb outa nside vddq sg13_lv_pmos w=3u l=0.2u
+xcrossn1 outa outb vss vss sg13_lv_nmos w=4u l=0.5u  ; 2 um2, 2.8 mV sigma each
+xcrossn2 outb outa vss vss sg13_lv_nmos w=4u l=0.5u
 
 * RESET
 xresetp1 pside latb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; pulls the pair drains to vss while lat is low
@@ -45,8 +47,4 @@ xnandbn2 stackb q vss vss sg13_lv_nmos w=1u l=0.13u
 * OUTPUT BUFFER
 xbufp cmp qb vddq vddq sg13_lv_pmos w=2u l=0.13u  ; cmp = not qb = q
 xbufn cmp qb vss vss sg13_lv_nmos w=1u l=0.13u
-
-* WIRE LOADS
-xwire_cmp cmp vss cparasitic c=3f  ; estimated wire load
-
 .ends latch

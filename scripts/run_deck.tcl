@@ -13,8 +13,8 @@ set corners {
     fast_cold   {ff bcs 1.32 -40}
     sf          {sf typ 1.2  27}
     fs          {fs typ 1.2  27}
-    slow_bcs    {ss bcs 1.2  27}
-    fast_wcs    {ff wcs 1.2  27}
+    slow_bcs    {ss bcs 1.08 -40}
+    fast_wcs    {ff wcs 1.32 125}
 }
 
 if {[llength $argv] < 2} {

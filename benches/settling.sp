@@ -1,0 +1,61 @@
+core settling with the bench bounce
+
+* SUPPLIES
+vdd vddq 0 {vdd}
+
+* RAIL BOUNCE
+* The sweep's bounce and phase: 150 mV at 5/12 of the sample rate, samples
+* 1.5 degrees past multiples of 30 degrees
+.param fbounce={50e6 * 5 / 12}
+vrail rail_src 0 sin({vrail} 0.15 {fbounce} 0 0 -74.25)
+rrail rail_src rail 10
+
+* CLOCK
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+vpd pd 0 0
+
+* THRESHOLD
+* tap 32 through the string's worst tap impedance
+vth vth_src 0 0.3
+xrtap vth_src vth 0 rppd w=2u l=36u
+
+xcore rail vth sh shb lat pbias cmp vddq 0 core
+xbias pd pbias vddq 0 bias
+xclock clk pd sh shb lat vddq 0 clockgen
+
+.nodeset v(xcore.xlat.q)=0 v(xcore.xlat.qb)={vdd}
+
+.control
+save v(xcore.held) v(rail) v(sh) v(vddq)
+tran 20p 560n
+let half = v(vddq)[0] / 2
+
+* SAMPLES
+* Error of each held sample against rail/4 at its sampling instant, for the
+* twelve phases after the bias has settled. The spread removes the pedestal
+* and the ratio error and leaves what the previous sample left behind.
+let k = 0
+let worst = 0
+let least = 1
+let most = -1
+while k < 12
+  let t_from = 300n + k * 20n
+  meas tran t_sample when v(sh)=$&half fall=1 td=$&t_from
+  let t_hold = t_sample + 1n
+  meas tran v_rail find v(rail) at=$&t_sample
+  meas tran v_held find v(xcore.held) at=$&t_hold
+  let error_mv = (v_held - v_rail / 4) * 1e3
+  echo "error_mv_$&k = $&error_mv"
+  if error_mv > most
+    let most = error_mv
+  end
+  if error_mv < least
+    let least = error_mv
+  end
+  let k = k + 1
+end
+let spread_mv = most - least
+echo "spread_mv = $&spread_mv"
+.endc
+.end
