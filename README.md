@@ -1,0 +1,111 @@
+# Rail bounce sampler
+
+An on-die supply-noise sampler for a microcontroller's 1.2 V core rail, in IHP SG13G2 with sg13_lv devices. A pole-zero compensated divider brings the rail down by four, a transmission-gate sample-and-hold takes a sample at every falling clock edge, and a PMOS-input preamplifier with a PMOS-input StrongARM latch compares the held value with one tap of a 64-tap resistor string. A sweep-and-count sequencer steps the tap and counts how often the rail lies above it, which gives the rail's cumulative distribution on chip during conducted-injection tests.
+
+The earlier sensor of this kind (On-Chip Noise Sensor for Integrated Circuit Susceptibility Investigations, Section IV) sent the held sample off chip through an analog output buffer, which needed a spare pin and a thick output supply. Here the comparison is made on chip against the string and only counts leave the block, so the pin and the output supply are gone. The price is one decision a sample, so a distribution takes many samples, which the sequencer collects at 50 MS/s.
+
+## Block diagram
+
+```
+ rail --> attenuator --a--> sample_hold --held--> preamp --> latch --cmp--> sweep_sequencer
+          (1/4, 30 uA)      (TG + dummy,           ^ inn                      |  pd, tap[63:0]
+                             200 fF)               |                          |  count, index, valid
+ reflo --> dac (64 rppd, one-hot NMOS) --vth-------+  <------- tap[63:0] -----+
+ refhi -->                                                                    |
+ clk ----> clockgen --sh, shb, lat--> sample_hold, latch                      |
+ pd -----> bias (beta multiplier, start-up) --pbias--> preamp  <----- pd -----+
+```
+
+| Block | File | Ports |
+|---|---|---|
+| attenuator | circuits/attenuator.spice | rail a vss |
+| sample_hold | circuits/sample_hold.spice | a held sh shb vddq vss |
+| preamp | circuits/preamp.spice | inp inn outp outn pbias vddq vss |
+| latch | circuits/latch.spice | inp inn lat cmp vddq vss |
+| core | circuits/core.spice | rail vth sh shb lat pbias cmp vddq vss |
+| dac | circuits/dac.spice (written by scripts/dac_netlist.tcl) | reflo refhi tap0 ... tap63 vth vss |
+| bias | circuits/bias.spice | pd pbias vddq vss |
+| clockgen | circuits/clockgen.spice | clk pd sh shb lat vddq vss |
+| sampler | circuits/sampler.spice | rail reflo refhi clk pd tap0 ... tap63 cmp vddq vss |
+| sweep_sequencer | rtl/sweep_sequencer.sv | clk rst_n start full decisions[7:0] cmp pd tap[63:0] count[7:0] index[5:0] valid busy |
+
+cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi - reflo)/64, so with the bench levels of 0.2 and 0.4 V tap 0 is 0.8 V on the rail and tap 56 is 1.5 V. The sample is taken as sh falls at the falling clk edge, the latch fires 1.2 ns later at tt, and the S/H returns to track 2 ns after that. The sequencer moves the tap on the rising edge, while the S/H tracks.
+
+## Results
+
+From `signoff run signoff/sampler.toml`, the run behind this commit, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on an extracted layout are judged on the schematic until the core is drawn.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| attenuator_flatness | at most 0.5 dB | 0.113 | 0.174 | 0.105 | met (schematic) |
+| pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.09 / 0.49 / 0.94 | 0.55 / 0.95 / 1.19 | 0.95 / 0.35 / 0.24 | met (schematic) |
+| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 0.78 / 0.78 | 1.16 / 1.16 | 0.67 / 0.65 | met (schematic) |
+| offset_sigma, 30 samples | at most 3 mV | 2.19 | 2.07 | 2.63 | met (schematic); slow_cold and fast_hot run outside CI |
+| wake_time | at most 500 ns | 11.2 | 51.4 | 11.2 | met (schematic) |
+| bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic) |
+| active_current | at most 300 uA | 111.1 | | | met (schematic) |
+| sweep_typical | at most 1 count | 0.21 | | | met (schematic) |
+| sweep_corners | at most 1 count | 0.21 | 0.21 | 0.21 | met (schematic) |
+| model_agreement | at most 8 mV | | | | pending, the model is not built |
+| logic_bench | 0 failures | | | | pending, the logic bench is not built |
+| logic_reset | 0 unknown outputs | | | | pending, the reset test is not built |
+| flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | | pending, the flow is not built |
+| input_impedance (stretch) | at least 1 kohm | 1581 | 1520 | 1653 | met (schematic) |
+| powerdown_current (stretch) | at most 50 nA | 10.3 | | | met (schematic) |
+
+Every coarse-sweep tap count equals its ideal count rounded, at all three corners: 12, 12, 12, 9, 6, 3, 0 and 0 for taps 0 to 56 against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
+
+## Tools
+
+The project needs these tools on the path:
+
+| Tool | Used for |
+|---|---|
+| signoff | the sign-off of every row, fault and locked limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
+| ngspice 45 with XSPICE and the Icarus d_cosim shim | every bench |
+| Icarus Verilog 13 | the sequencer in d_cosim and its smoke bench |
+| Yosys with read_slang | the sequencer's synthesis check |
+| tclsh with tcllib | measurement scripts and their tests |
+| the IHP SG13G2 kit under $PDK_ROOT | device models |
+
+## Use
+
+The main job is the whole-circuit coarse sweep at tt, which prints every tap's count beside its ideal:
+
+    make sweep
+
+The tests build the sequencer from source, check the generated string netlist, run the Tcl tests and then the whole sign-off:
+
+    make test
+
+The runs that cover the plan's review are make targets run by hand. Each writes its run folder under build/decks:
+
+| Target | Run |
+|---|---|
+| make preamp | preamp gain and pair Vsd minus Vdsat at vcm 0.2 V at fast_hot, tt and slow_cold |
+| make margin | coarse-sweep margin at the comparator input against the sampling phase |
+| make settling | core at slow_cold with the bench bounce, each sample's error against rail/4 |
+| make pedestal-edges | pedestal at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases |
+| make cpu | each bench's ngspice CPU time from the last sign-off run |
+
+`tclsh scripts/run_deck.tcl CORNER DECK` runs any deck by hand at one of the three corners or at the crossings (slow_hot, fast_hot_lv, fast_cold, sf, fs, slow_bcs, fast_wcs).
+
+## CPU time
+
+ngspice CPU time of each bench in the last whole sign-off run, one thread a run, from `make cpu`:
+
+| Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
+|---|---|---|---|---|
+| attenuator_ac | 3 | 0 | 0.1 | fast_hot |
+| current | 1 | 68 | 68.2 | tt |
+| decision | 6 | 68 | 11.8 | fast_hot_vcm_0.2 |
+| offset | 30 | 1022 | 35.3 | tt_sample_26 |
+| pedestal | 9 | 631 | 72.4 | slow_cold_vheld_0.4 |
+| startup | 3 | 0 | 0.1 | slow_cold |
+| sweep | 3 | 1013 | 344.0 | tt |
+| wake | 3 | 236 | 79.4 | fast_hot |
+
+## Documents
+
+- doc/design_review.rst: the plan's review findings and the runs that cover them.
+- doc/design_notes.md: each design failure met, with its cause and fix.
