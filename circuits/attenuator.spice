@@ -1,7 +1,8 @@
 .subckt attenuator rail a vss
 
 * TOP LEG R1
-* Four equal units of 10 kohm draw 30 uA from the 1.2 V rail.
+* Three units above node a and one below, 40 kohm in all, draw 30 uA from the
+* 1.2 V rail.
 xr1a rail top1 vss rppd w=2u l=77u b=0   ; 38 squares plus contact heads, 2 um for matching
 xr1b top1 top2 vss rppd w=2u l=77u b=0
 xr1c top2 a vss rppd w=2u l=77u b=0

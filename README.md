@@ -33,7 +33,7 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-From `signoff run signoff/sampler.toml`, the run behind this commit, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on an extracted layout are judged on the schematic until the core is drawn.
+From the last whole run of `signoff run signoff/sampler.toml` (through `.ci/run`), on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on an extracted layout are judged on the schematic until the core is drawn.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -92,18 +92,18 @@ The runs that cover the plan's review are make targets run by hand. Each writes 
 
 ## CPU time
 
-ngspice CPU time of each bench in the last whole sign-off run, one thread a run, from `make cpu`:
+ngspice CPU time of each bench in the last whole run of `.ci/run` on 8 cores, one thread a run, from `make cpu`. The whole sign-off took about 13 minutes there.
 
 | Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
 |---|---|---|---|---|
 | attenuator_ac | 3 | 0 | 0.1 | fast_hot |
-| current | 1 | 68 | 68.2 | tt |
-| decision | 6 | 68 | 11.8 | fast_hot_vcm_0.2 |
-| offset | 30 | 1022 | 35.3 | tt_sample_26 |
-| pedestal | 9 | 631 | 72.4 | slow_cold_vheld_0.4 |
-| startup | 3 | 0 | 0.1 | slow_cold |
-| sweep | 3 | 1013 | 344.0 | tt |
-| wake | 3 | 236 | 79.4 | fast_hot |
+| current | 1 | 87 | 86.6 | tt |
+| decision | 6 | 60 | 10.6 | fast_hot_vcm_0.2 |
+| offset | 30 | 1023 | 44.3 | tt_sample_29 |
+| pedestal | 9 | 603 | 72.4 | fast_hot_vheld_0.2 |
+| startup | 3 | 1 | 0.2 | slow_cold |
+| sweep | 3 | 1086 | 365.8 | tt |
+| wake | 3 | 283 | 104.0 | fast_hot |
 
 ## Documents
 

@@ -32,6 +32,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Icarus refuses automatic variables declared inside always blocks, so they were moved to module level.
 - With rst_n starting at 0 there was no falling edge of reset at time 0 and the first idle check saw unknown outputs. The smoke bench now starts reset unknown and asserts it at 1 ns.
 
+## Benches
+
+- The sweep's operating point failed at slow_cold and fell back to a transient one at tt. XSPICE bridges read 0 until the sequencer's first event, so the operating point had pd low and no tap selected, with vth floating on the preamp input. A power-on pulse in the bench now holds pd high through the operating point, as reset does on chip, and the operating point converges by gmin stepping.
+
 ## Crossings
 
 Each block's shortest bench was also run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot). The attenuator and S/H stayed within both rows everywhere (flatness at most 0.46 dB before the neutralization, pedestal -0.8 to +1.4 mV). The bias started at every crossing (8.1 to 15.5 uA). The clock generator kept Dl between 0.8 and 2.0 ns and Dt between 1.4 and 3.4 ns, with sh falling in 33 to 74 ps. At ss, 1.08 V and 125 C the comparator's first decision after the operating point was wrong, as noted above, and every later decision was right. The string DAC was not run at the crossings.
