@@ -1,9 +1,8 @@
 CONFIG := signoff/sampler.toml
 VVP := build/rtl/sequencer_cosim.vvp
 RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
-CORNERS := tt slow_cold fast_hot
 
-.PHONY: all rtl netlists sweep test tcltest signoff cpu margin preamp settling pedestal-edges crossings clean
+.PHONY: all rtl netlists sweep test tcltest signoff cpu margin preamp settling pedestal-edges clean
 
 all: rtl netlists
 
@@ -47,8 +46,8 @@ preamp:
 settling:
 	tclsh scripts/run_deck.tcl slow_cold benches/settling.sp
 
-clean:
-	rm -rf build
-
 pedestal-edges:
 	tclsh scripts/run_deck.tcl fast_hot benches/pedestal_edges.sp
+
+clean:
+	rm -rf build

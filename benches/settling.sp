@@ -36,10 +36,7 @@ let half = v(vddq)[0] / 2
 * twelve phases after the bias has settled. The spread removes the pedestal
 * and the ratio error and leaves what the previous sample left behind.
 let k = 0
-let worst = 0
-let least = 1
-let most = -1
-while k < 12
+while k lt 12
   let t_from = 300n + k * 20n
   meas tran t_sample when v(sh)=$&half fall=1 td=$&t_from
   let t_hold = t_sample + 1n
@@ -47,10 +44,14 @@ while k < 12
   meas tran v_held find v(xcore.held) at=$&t_hold
   let error_mv = (v_held - v_rail / 4) * 1e3
   echo "error_mv_$&k = $&error_mv"
-  if error_mv > most
+  if k eq 0
+    let most = error_mv
+    let least = error_mv
+  end
+  if error_mv gt most
     let most = error_mv
   end
-  if error_mv < least
+  if error_mv lt least
     let least = error_mv
   end
   let k = k + 1

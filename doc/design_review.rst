@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The previous sample left 2 to 4 mV on Chold at slow_cold with an 8.5 ns track.
      - serious
      - Track of at least 15 ns. The latch fires 1 to 2 ns after the sample and the S/H returns to track once it has resolved.
-     - ``make settling``: core, bias and clock generator at slow_cold with the bench bounce, printing each of twelve samples' error against rail/4. Errors of 1.69 to 2.04 mV at slow_cold, a spread of 1.04 mV once the common part (pedestal and ratio) is removed. At tt the spread is 0.52 mV and at fast_hot 0.43 mV.
+     - ``make settling``: core, bias and clock generator at slow_cold with the bench bounce, printing each of twelve samples' error against rail/4. Errors of 1.68 to 2.04 mV at slow_cold, a spread of 0.36 mV once the common part (pedestal and ratio) is removed. The spread is 0.39 mV at tt and 0.43 mV at fast_hot.
    * - R4
      - A longer switch cannot meet the pedestal row, and a 12 um minimum-length switch leaves near 6 mV at fast_hot with 0.2 V held.
      - serious

@@ -35,6 +35,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Benches
 
 - The sweep's operating point failed at slow_cold and fell back to a transient one at tt. XSPICE bridges read 0 until the sequencer's first event, so the operating point had pd low and no tap selected, with vth floating on the preamp input. A power-on pulse in the bench now holds pd high through the operating point, as reset does on chip, and the operating point converges by gmin stepping.
+- The settling deck started its least error at 1 mV, so at slow_cold, where every error lies above 1 mV, it reported a spread of 1.04 mV instead of 0.36 mV. The least and greatest errors now start from the first sample, and the comparisons use lt and gt.
 
 ## Crossings
 
