@@ -1,8 +1,10 @@
 CONFIG := signoff/sampler.toml
 VVP := build/rtl/sequencer_cosim.vvp
 RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl netlists sweep test tcltest signoff cpu margin preamp settling pedestal-edges clean
+.PHONY: all rtl netlists layout layout-png sweep test tcltest signoff cpu margin preamp settling pedestal-edges \
+	crossings offset-corners systematic-offset clean
 
 all: rtl netlists
 
@@ -17,12 +19,23 @@ $(VVP): $(RTL)
 netlists:
 	tclsh scripts/dac_netlist.tcl | cmp - circuits/dac.spice
 
+# Magic exits with status 0 even when its script stops on an error, so the
+# GDS is removed first and must exist afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	test -s build/layout/core.gds || (cat build/layout.log; exit 1)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
 # MAIN JOB
 sweep: rtl
 	signoff sim $(CONFIG) sweep --corner tt
 
 # TESTS
-test: all
+test: all layout
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 	tclsh scripts/cpu_table.tcl
@@ -30,7 +43,7 @@ test: all
 tcltest: rtl
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 cpu:
@@ -48,6 +61,27 @@ settling:
 
 pedestal-edges:
 	tclsh scripts/run_deck.tcl fast_hot benches/pedestal_edges.sp
+
+# Each block's shortest bench once at every crossing, three runs at a time
+crossings:
+	tclsh scripts/crossings.tcl 3
+
+offset-corners:
+	mkdir -p build/decks
+	for corner in slow_cold fast_hot; do \
+		signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 3 \
+			--out build/signoff/offset.$$corner > build/decks/offset_sigma.$$corner.txt || exit 1; \
+		grep "row offset_sigma" build/decks/offset_sigma.$$corner.txt || exit 1; \
+	done
+
+# Trip point minus held through the string at taps 0, 32 and 63, rail at four times the tap
+systematic-offset:
+	mkdir -p build/decks
+	for tap in 0 32 63; do \
+		tclsh scripts/run_deck.tcl tt benches/offset.sp tap=$$tap > build/decks/offset_tap$$tap.txt || exit 1; \
+		grep -q "offset_mv = " build/decks/offset_tap$$tap.txt || exit 1; \
+		echo "tap $$tap: $$(grep 'offset_mv = ' build/decks/offset_tap$$tap.txt)"; \
+	done
 
 clean:
 	rm -rf build

@@ -37,23 +37,39 @@ xdut rail reflo refhi clk pd
 .control
 save i(vdd) i(vrail) v(pd)
 tran 20p 800n
+rusage time
 
 * POWER-DOWN
 * Whole clock periods, well after the operating point, so only leakage and
-* the clock's coupling remain
+* the clock's coupling remain. Each average starts at an impossible 1 A.
+let i_pd = 1
 meas tran i_pd avg i(vdd) from=100n to=300n
-let pd_na = abs(i_pd) * 1e9
-echo "pd_na = $&pd_na"
 
 * ACTIVE
+let i_quiet = 1
+let i_rail = 1
 meas tran i_quiet avg i(vdd) from=500n to=800n
 meas tran i_rail avg i(vrail) from=500n to=800n
-let quiet_ua = abs(i_quiet) * 1e6
-let rail_ua = abs(i_rail) * 1e6
-let active_ua = quiet_ua + rail_ua
-echo "quiet_ua = $&quiet_ua"
-echo "rail_ua = $&rail_ua"
-echo "active_ua = $&active_ua"
-rusage time
+
+let measured = 0
+if abs(i_pd) lt 0.1
+  if abs(i_quiet) lt 0.1
+    if abs(i_rail) lt 0.1
+      let measured = 1
+    end
+  end
+end
+if measured = 1
+  let pd_na = abs(i_pd) * 1e9
+  let quiet_ua = abs(i_quiet) * 1e6
+  let rail_ua = abs(i_rail) * 1e6
+  let active_ua = quiet_ua + rail_ua
+  echo "pd_na = $&pd_na"
+  echo "quiet_ua = $&quiet_ua"
+  echo "rail_ua = $&rail_ua"
+  echo "active_ua = $&active_ua"
+else
+  echo "current: supply or rail current not measured, figures withheld"
+end
 .endc
 .end

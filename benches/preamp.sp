@@ -14,7 +14,7 @@ vinn inn 0 dc {vcm} ac -0.5
 
 * DEVICE UNDER TEST
 * The latch loads the outputs in its reset state, as it does while the S/H tracks.
-xpre inp inn outp outn pbias vddq 0 preamp
+xpre inp inn outp outn 0 pbias vddq 0 preamp
 xlat outp outn lat cmp vddq 0 latch
 vlat lat 0 0
 

@@ -27,36 +27,64 @@ xclock clk pd sh shb lat vddq 0 clockgen
 .nodeset v(xcore.xlat.q)=0 v(xcore.xlat.qb)={vdd}
 
 .control
-save v(xcore.held) v(rail) v(sh) v(vddq)
+save v(xcore.held) v(rail) v(sh) v(lat) v(vddq)
 tran 20p 560n
+rusage time
 let half = v(vddq)[0] / 2
+set fail = 0
 
 * SAMPLES
 * Error of each held sample against rail/4 at its sampling instant, for the
-* twelve phases after the bias has settled. The spread removes the pedestal
+* twelve phases after the bias has settled. held is read 100 ps before lat
+* rises, before any kickback from the latch. The spread removes the pedestal
 * and the ratio error and leaves what the previous sample left behind.
+let errors = vector(12)
 let k = 0
 while k lt 12
   let t_from = 300n + k * 20n
+  let t_sample = -1
   meas tran t_sample when v(sh)=$&half fall=1 td=$&t_from
-  let t_hold = t_sample + 1n
+  let t_latch = -1
+  meas tran t_latch when v(lat)=$&half rise=1 td=$&t_from
+  let measured = 0
+  if t_sample gt t_from
+    if t_latch gt t_sample + 200p
+      if t_latch lt t_from + 20n
+        let measured = 1
+      end
+    end
+  end
+  if measured = 0
+    set fail = 1
+    let t_latch = t_from + 10n
+    let t_sample = t_from + 10n
+  end
+  let t_hold = t_latch - 100p
+  let v_rail = -1
+  let v_held = -1
   meas tran v_rail find v(rail) at=$&t_sample
   meas tran v_held find v(xcore.held) at=$&t_hold
-  let error_mv = (v_held - v_rail / 4) * 1e3
-  echo "error_mv_$&k = $&error_mv"
-  if k eq 0
-    let most = error_mv
-    let least = error_mv
+  if v_rail lt 0
+    set fail = 1
   end
-  if error_mv gt most
-    let most = error_mv
+  if v_held lt 0
+    set fail = 1
   end
-  if error_mv lt least
-    let least = error_mv
-  end
+  let errors[k] = (v_held - v_rail / 4) * 1e3
   let k = k + 1
 end
-let spread_mv = most - least
-echo "spread_mv = $&spread_mv"
+
+if $fail = 0
+  let k = 0
+  while k lt 12
+    let error_mv = errors[k]
+    echo "error_mv_$&k = $&error_mv"
+    let k = k + 1
+  end
+  let spread_mv = maximum(errors) - minimum(errors)
+  echo "spread_mv = $&spread_mv"
+else
+  echo "settling: sample, latch edge or held value not measured, figures withheld"
+end
 .endc
 .end

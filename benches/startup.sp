@@ -18,9 +18,14 @@ vcopy copy_out 0 0.3
 
 .control
 tran 2n 2u uic
-meas tran i_start find i(vsense) at=2u
-let bias_ua = i_start * 1e6
-echo "bias_ua = $&bias_ua"
 rusage time
+let i_start = -1
+meas tran i_start find i(vsense) at=2u
+if i_start gt -0.5
+  let bias_ua = i_start * 1e6
+  echo "bias_ua = $&bias_ua"
+else
+  echo "startup: copy current not measured, figure withheld"
+end
 .endc
 .end

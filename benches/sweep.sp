@@ -58,14 +58,14 @@ ataps [tap63_d tap62_d tap61_d tap60_d tap59_d tap58_d tap57_d tap56_d tap55_d t
 + tap3_line tap2_line tap1_line tap0_line] out_bridge
 
 * DRIVING CELLS
-* 2 kohm on each line stands for the standard cell that drives it
+* 2 kohm on each tap line stands for the standard cell that drives it. pd
+* comes from the kit's OR gate.
 * The bridges read 0 until the sequencer's first event, which would leave the
 * operating point with pd low and no tap selected, so vth floats and the
-* operating point fails. A power-on pulse holds pd high through it, as reset
-* does on chip.
+* operating point fails. A power-on pulse into the gate's other input holds
+* pd high through it, as reset does on chip.
 vpor por 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-bpd pd_drive 0 v = max(v(pd_line), v(por))
-rpd pd_drive pd 2k
+xpd pd pd_line por vddq 0 sg13g2_or2_1
 rtap0 tap0_line tap0 2k
 rtap1 tap1_line tap1 2k
 rtap2 tap2_line tap2 2k
@@ -150,22 +150,37 @@ save v(valid) v(busy) v(pd) v(cmp) v(vddq) v(xdut.sh) v(tap8)
 + v(index5) v(index4) v(index3) v(index2) v(index1) v(index0)
 + v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 tran 20p 2560n
+rusage time
 echo "sample_phase_deg = 1.5"
 
 * TAP CHANGE
 * Tap 8 must move while the S/H tracks, well before the next sample
 let half = v(vddq)[0] / 2
+let t_tap8 = -1
 meas tran t_tap8 when v(tap8)=$&half rise=1
+let sh_at_tap8 = -1
 meas tran sh_at_tap8 find v(xdut.sh) at=$&t_tap8
+let t_next_sample = -1
 meas tran t_next_sample when v(xdut.sh)=$&half fall=1 td=$&t_tap8
-let tap_settle_ns = (t_next_sample - t_tap8) * 1e9
-let tap_in_track = sh_at_tap8 / half / 2
-echo "tap_settle_ns = $&tap_settle_ns"
-echo "tap_in_track = $&tap_in_track"
+let measured = 0
+if t_tap8 gt 0
+  if sh_at_tap8 ge 0
+    if t_next_sample gt t_tap8
+      let measured = 1
+    end
+  end
+end
+if measured = 1
+  let tap_settle_ns = (t_next_sample - t_tap8) * 1e9
+  let tap_in_track = sh_at_tap8 / half / 2
+  echo "tap_settle_ns = $&tap_settle_ns"
+  echo "tap_in_track = $&tap_in_track"
+else
+  echo "sweep: tap 8 edge or next sample not found, tap figures withheld"
+end
 
 set wr_singlescale
 set wr_vecnames
 wrdata sweep_out.txt v(valid) v(index5) v(index4) v(index3) v(index2) v(index1) v(index0) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-rusage time
 .endc
 .end

@@ -11,13 +11,23 @@ xr1c top2 a vss rppd w=2u l=77u b=0
 xr2 a vss vss rppd w=2u l=77u b=0
 
 * COMPENSATION
-* C1 is split between a MIM capacitor and a PMOS gate capacitor. The MIM part
-* matches Chold and C2, so both track the MIM corner. The gate part matches the
-* rppd body capacitance and the switch and preamp capacitance, which do not
-* follow the MIM corner. With C1 all MIM the gain moved 0.4 dB between the
-* capacitor corners.
-xc1 rail a cap_cmim w=6.8u l=6.8u                     ; 70 fF, (C2 + Chold) / 3
-xc1_gate rail a rail rail sg13_lv_pmos w=3.6u l=1u    ; 45 fF in inversion, 42 fF with the rail at 0.8 V
-xc2 a vss cap_cmim w=2u l=2u                          ; small, keeps the track decay short
+* C1 is split between MIM units and a PMOS gate capacitor. The MIM part
+* tracks Chold and C2 over the capacitor corners, and the gate part stands for
+* the rppd body, switch and preamp capacitance, which do not follow them. With
+* C1 all MIM the gain moved 0.4 dB between the capacitor corners.
+* Ten 2 um units are connected. The drawn array has six more as spares, so
+* the trim can move in steps of 6.3 fF, about 0.2 dB at 500 MHz.
+xc1_1 rail a cap_cmim w=2u l=2u
+xc1_2 rail a cap_cmim w=2u l=2u
+xc1_3 rail a cap_cmim w=2u l=2u
+xc1_4 rail a cap_cmim w=2u l=2u
+xc1_5 rail a cap_cmim w=2u l=2u
+xc1_6 rail a cap_cmim w=2u l=2u
+xc1_7 rail a cap_cmim w=2u l=2u
+xc1_8 rail a cap_cmim w=2u l=2u
+xc1_9 rail a cap_cmim w=2u l=2u
+xc1_10 rail a cap_cmim w=2u l=2u
+xc1_gate rail a rail rail sg13_lv_pmos w=3.6u l=1u  ; 45 fF in inversion, 42 fF with the rail at 0.8 V
+xc2 a vss cap_cmim w=2u l=2u  ; one unit, keeps the track decay short
 
 .ends attenuator

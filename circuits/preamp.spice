@@ -1,4 +1,4 @@
-.subckt preamp inp inn outp outn pbias vddq vss
+.subckt preamp inp inn outp outn sh pbias vddq vss
 
 * TAIL
 * Four copies of the bias reference device give 40 uA at its own current density.
@@ -12,21 +12,37 @@ xtail4 tail pbias vddq vddq sg13_lv_pmos w=8u l=1u  ; 10 uA
 xin1 outn inp tail tail sg13_lv_pmos w=24u l=0.35u ng=4  ; 8.4 um2 for 0.76 mV sigma, moderate inversion at 20 uA
 xin2 outp inn tail tail sg13_lv_pmos w=24u l=0.35u ng=4  ; same
 
-* NEUTRALIZATION
-* Each input couples to the opposite output through a capacitor, to cancel the pair's Miller capacitance,
-* which loads node a through the tracking switch and made the attenuator dip near 90 MHz.
-xneutp inp outp cap_cmim w=3.5u l=3.5u  ; 19 fF, set by attenuator flatness, near twice the gate-drain overlap
-xneutn inn outn cap_cmim w=3.5u l=3.5u  ; same, keeps the pair symmetric
-
 * LOADS
-* The bias current is PTAT, so the tail runs from 25 uA (slow and cold) to
-* 67 uA (fast and hot). 11 kohm keeps the pair saturated at vcm 0.2 V when
-* fast and hot, and the gain stays near 3.5 because gm tracks I/T.
-xload1 outn vss vss rppd w=2u l=84u  ; 10.9 kohm, 0.22 V common mode at 40 uA
-xload2 outp vss vss rppd w=2u l=84u  ; 2 um wide for matching
+* The sinks take half of each branch, so 22 kohm holds the common mode of
+* 11 kohm alone and doubles the gain. The bias is PTAT, so the common mode
+* runs from 0.16 V (slow and cold) to 0.33 V (fast and hot), where the pair
+* keeps 47 mV of Vsd above Vdsat at vcm 0.2 V.
+* Each load is two 85 um units in series, which the layout interleaves. The
+* extra pair of heads adds 35 ohm, 0.16 percent.
+xload1a outn load1 vss rppd w=2u l=85u  ; 22 kohm in all, 2 um wide for matching
+xload1b load1 vss vss rppd w=2u l=85u
+xload2a outp load2 vss rppd w=2u l=85u
+xload2b load2 vss vss rppd w=2u l=85u
 
-* WIRE LOADS
-xwire_outp outp vss cparasitic c=3f  ; estimated wire load to the latch
-xwire_outn outn vss cparasitic c=3f  ; estimated wire load to the latch
+* SINKS
+xsink_ref nbias pbias vddq vddq sg13_lv_pmos w=8u l=1u  ; one more copy of the reference, 10 uA
+xsink_diode nbias nbias vss vss sg13_lv_nmos w=16u l=4u ng=2  ; 64 um2, the sink mismatch adds 0.4 mV at the input
+xsink1 outn nbias vss vss sg13_lv_nmos w=16u l=4u ng=2
+xsink2 outp nbias vss vss sg13_lv_nmos w=16u l=4u ng=2
+
+* NEUTRALIZATION
+* Once the equalizer opens, the outputs swing by the gain times held minus
+* vth, and the pair's gate-drain capacitance carries that back onto held.
+* Each input couples to the opposite output through about the same
+* capacitance, so the two cancel. Without them a 100 mV overdrive moved held
+* by 4 to 5.6 mV before the latch edge.
+xneutp inp outp cap_cmim w=2.45u l=2.45u  ; 9.4 fF, near the pair's gate-drain capacitance
+xneutn inn outn cap_cmim w=2.45u l=2.45u
+
+* EQUALIZER
+* Shorts the outputs while the S/H tracks and opens with the sample, so the
+* latch edge sees held minus vth integrated from zero and none of the track
+* history. It also keeps the pair's Miller capacitance off node a in track.
+xeq outp sh outn vss sg13_lv_nmos w=1u l=0.13u
 
 .ends preamp

@@ -15,6 +15,10 @@ xdn held shb held vss sg13_lv_nmos w=3.6u l=0.13u ng=1
 xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
 
 * HOLD CAPACITOR
-xch held vss cap_cmim w=11.5u l=11.5u   ; 200 fF
+* Four 5.72 um units give 200 fF with their edges.
+xch1 held vss cap_cmim w=5.72u l=5.72u
+xch2 held vss cap_cmim w=5.72u l=5.72u
+xch3 held vss cap_cmim w=5.72u l=5.72u
+xch4 held vss cap_cmim w=5.72u l=5.72u
 
 .ends sample_hold

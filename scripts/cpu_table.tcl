@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 # Prints each bench's ngspice CPU time from a signoff run: tclsh scripts/cpu_table.tcl ?SPEC_FOLDER?
 
+# ngspice's analysis time runs on from analysis to analysis until a reset, so
+# a deck prints it once before each reset and once at the end, and the lines
+# of a log add up.
 proc cpu_seconds {log} {
     set channel [open $log r]
     set text [read $channel]

@@ -36,12 +36,26 @@ if {![info exists env(PDK_ROOT)]} {
     exit 2
 }
 lassign [dict get $corners $corner] process passives vdd temp
+set params [dict create vdd $vdd vrail 1.2 vreflo 0.2 vrefhi 0.4]
+set given [dict create]
+foreach override $overrides {
+    if {![regexp {^(\w+)=([^\s/]+)$} $override -> key value]} {
+        puts stderr "bad parameter $override"
+        exit 2
+    }
+    dict set given $key $value
+}
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set root [pwd]
 
 # RUN FOLDER
+# Each set of parameters gets its own folder, so runs of one deck can go side by side.
 set name [file rootname [file tail $deck]]
-set folder [file join $root build decks $name.$corner]
+set tag $name.$corner
+foreach override $overrides {
+    append tag _[string map {= _} $override]
+}
+set folder [file join $root build decks $tag]
 file mkdir $folder
 set init [open [file join $folder .spiceinit] w]
 puts $init "set num_threads=1"
@@ -53,17 +67,30 @@ puts $init "setcs sourcepath = ( \$sourcepath $root )"
 close $init
 
 # DECK
-set params [dict create vdd $vdd vrail 1.2 vreflo 0.2 vrefhi 0.4]
-foreach override $overrides {
-    if {![regexp {^(\w+)=(\S+)$} $override -> key value]} {
-        puts stderr "bad parameter $override"
-        exit 2
-    }
-    dict set params $key $value
-}
 set source [open $deck r]
 set body [split [read $source] "\n"]
 close $source
+
+# A later .param wins in ngspice, so a parameter given here replaces the
+# deck's own default in place.
+set lines {}
+foreach line $body {
+    if {[regexp -nocase {^\.param\s} $line]} {
+        dict for {key value} $given {
+            if {[regexp -nocase "\\m$key\\s*=" $line]} {
+                if {![regexp -nocase "^\\.param\\s+$key\\s*=\\s*\\S+\\s*\$" $line]} {
+                    puts stderr "$deck sets $key beside other parameters on one line"
+                    exit 2
+                }
+                set line ".param $key=$value"
+                dict unset given $key
+            }
+        }
+    }
+    lappend lines $line
+}
+set body $lines
+set params [dict merge $params $given]
 set out [open [file join $folder run.sp] w]
 puts $out "[lindex $body 0] at $corner"
 puts $out ".lib [file join $kit models cornerMOSlv.lib] mos_$process"
@@ -88,16 +115,22 @@ if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
 }
 set log [open run.log r]
 set failed 0
+set figures 0
 foreach line [split [read $log] "\n"] {
     if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
         puts "$corner $key = $value"
+        incr figures
     }
     if {[regexp {^Error|Simulation interrupted|failed!$|timestep too small} $line]} {
         set failed 1
     }
 }
 close $log
+if {$figures == 0} {
+    puts stderr "no figure in [file join $folder run.log]"
+    set failed 1
+}
 if {$failed} {
-    puts stderr "errors in [file join $folder run.log]"
+    puts stderr "run failed, see [file join $folder run.log]"
     exit 1
 }
