@@ -3,8 +3,8 @@ VVP := build/rtl/sequencer_cosim.vvp
 RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl netlists layout layout-png sweep test tcltest signoff cpu margin preamp settling pedestal-edges \
-	crossings offset-corners systematic-offset clean
+.PHONY: all rtl netlists layout extract layout-png sweep test tcltest signoff cpu margin preamp settling pedestal-edges \
+	crossings offset-corners systematic-offset preamp-edge kickback clean
 
 all: rtl netlists
 
@@ -27,6 +27,10 @@ layout:
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	test -s build/layout/core.gds || (cat build/layout.log; exit 1)
 
+# Decks run by hand take the core from its extraction.
+extract: layout
+	signoff extract signoff/core.toml core
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
@@ -37,14 +41,14 @@ sweep: rtl
 # TESTS
 test: all layout
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml; core=$$?; signoff run $(CONFIG) && [ $$core -eq 0 ]
 	tclsh scripts/cpu_table.tcl
 
 tcltest: rtl
 	tclsh tests/all.tcl
 
 signoff: all layout
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml; core=$$?; signoff run $(CONFIG) && [ $$core -eq 0 ]
 
 cpu:
 	tclsh scripts/cpu_table.tcl
@@ -53,20 +57,26 @@ cpu:
 margin:
 	tclsh scripts/margin_table.tcl
 
-preamp:
+preamp-edge: extract
+	for corner in fast_hot tt slow_cold; do tclsh scripts/run_deck.tcl $$corner benches/preamp_edge.sp || exit 1; done
+
+kickback: extract
+	tclsh scripts/run_deck.tcl tt benches/kickback.sp
+
+preamp: extract
 	for corner in fast_hot tt slow_cold; do tclsh scripts/run_deck.tcl $$corner benches/preamp.sp || exit 1; done
 
-settling:
+settling: extract
 	tclsh scripts/run_deck.tcl slow_cold benches/settling.sp
 
-pedestal-edges:
+pedestal-edges: extract
 	tclsh scripts/run_deck.tcl fast_hot benches/pedestal_edges.sp
 
 # Each block's shortest bench once at every crossing, three runs at a time
-crossings:
+crossings: extract
 	tclsh scripts/crossings.tcl 3
 
-offset-corners:
+offset-corners: extract
 	mkdir -p build/decks
 	for corner in slow_cold fast_hot; do \
 		signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 3 \
@@ -75,7 +85,7 @@ offset-corners:
 	done
 
 # Trip point minus held through the string at taps 0, 32 and 63, rail at four times the tap
-systematic-offset:
+systematic-offset: extract
 	mkdir -p build/decks
 	for tap in 0 32 63; do \
 		tclsh scripts/run_deck.tcl tt benches/offset.sp tap=$$tap > build/decks/offset_tap$$tap.txt || exit 1; \

@@ -42,7 +42,7 @@ xwire_cmp cmp vss cparasitic c=5f
 * The bias has a zero-current state and the SR latch a metastable point,
 * so both are steered to a settled state.
 .nodeset v(pbias)={vdd - 0.55} v(xbias.nref)=0.2
-.nodeset v(xcore.xlat.q)={vdd} v(xcore.xlat.qb)=0
+.nodeset v(xcore.xlat_q)={vdd} v(xcore.xlat_qb)=0
 
 .control
 set fail = 0

@@ -32,7 +32,7 @@ xdut rail reflo refhi clk pd
 + tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
 + cmp vddq 0 sampler
 
-.nodeset v(xdut.xcore.xlat.q)=0 v(xdut.xcore.xlat.qb)={vdd}
+.nodeset v(xdut.xcore.xlat_q)=0 v(xdut.xcore.xlat_qb)={vdd}
 
 .control
 save i(vdd) i(vrail) v(pd)

@@ -181,8 +181,8 @@ xdut rail reflo refhi clk pd
 * The bias has a zero-current state and the latch is evaluating at t = 0,
 * so both are steered to a settled state.
 .nodeset v(xdut.pbias)={vdd - 0.55} v(xdut.xbias.nref)=0.2
-.nodeset v(xdut.xcore.xlat.outa)=0 v(xdut.xcore.xlat.outb)={vdd}
-.nodeset v(xdut.xcore.xlat.q)={vdd} v(xdut.xcore.xlat.qb)=0
+.nodeset v(xdut.xcore.xlat_outa)=0 v(xdut.xcore.xlat_outb)={vdd}
+.nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
 save v(cmp) v(xdut.lat) v(vddq) v(rail_src) v(xdut.xcore.held) v(xdut.pbias)

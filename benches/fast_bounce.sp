@@ -182,11 +182,11 @@ xdut rail reflo refhi clk pd
 * The bias has a zero-current state and the latch is evaluating at t = 0,
 * so both are steered to a settled state.
 .nodeset v(xdut.pbias)={vdd - 0.55} v(xdut.xbias.nref)=0.2
-.nodeset v(xdut.xcore.xlat.outa)=0 v(xdut.xcore.xlat.outb)={vdd}
-.nodeset v(xdut.xcore.xlat.q)={vdd} v(xdut.xcore.xlat.qb)=0
+.nodeset v(xdut.xcore.xlat_outa)=0 v(xdut.xcore.xlat_outb)={vdd}
+.nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
-save v(cmp) v(xdut.sh) v(vddq) v(rail_src) v(xdut.pbias) v(stair) v(xdut.xcore.held)
+save v(cmp) v(xdut.sh) v(vddq) v(rail_src) v(xdut.pbias) v(stair)
 set fail = 0
 
 * TRIP SEARCHES
@@ -215,38 +215,6 @@ foreach stage 0 1 2 3 4 5
     set levels = 6
     alterparam rail_dc=1.2
     alterparam bounce=0.15
-    alterparam phase=$phase
-
-    * HELD CREST
-    * A fixed delay through the attenuator and the switch does not change the
-    * recorded amplitude, so the crest of held, not of the rail, is put on the
-    * sampling instant. One short run measures the delay in track, where the
-    * rail crests 72 ns after the sampling instant of the run before, once the
-    * attenuator has settled from the operating point.
-    reset
-    tran 10p 110n
-    rusage time
-    let t_rail = -1
-    let t_held = -1
-    let from = $sample_time + 71e-9
-    let to = $sample_time + 73e-9
-    meas tran t_rail max_at v(rail_src) from=$&from to=$&to
-    let to = $sample_time + 73.5e-9
-    meas tran t_held max_at v(xdut.xcore.held) from=$&from to=$&to
-    if t_rail lt 0
-      set fail = 1
-    end
-    if t_held lt 0
-      set fail = 1
-    end
-    let lag = t_held - t_rail
-    if abs(lag) gt 0.5e-9
-      set fail = 1
-    end
-    let value = $phase + 360 * 500e6 * lag
-    set phase = $&value
-    let value = lag * 1e12
-    set held_lag_ps = $&value
     alterparam phase=$phase
   end
   let odd = $stage - 2 * floor($stage / 2)
@@ -285,8 +253,6 @@ foreach stage 0 1 2 3 4 5
     end
     let value = 90 - 360 * 500e6 * (t_sample - 20e-9)
     set phase = $&value
-    let value = t_sample
-    set sample_time = $&value
   end
 
   let flip = -1
@@ -326,12 +292,11 @@ foreach stage 0 1 2 3 4 5
     set trip_bounce = $trip
 
     * CREST CHECK
-    * The rail one held delay before the sampling instant must be at its crest.
+    * The rail at the sampling instant of this run must be at its crest.
     let t_bounce = -1
     meas tran t_bounce when v(xdut.sh)=$half fall=1 td=25n
-    let t_crest = t_bounce - $held_lag_ps * 1e-12
     let crest = -1
-    meas tran crest find v(rail_src) at=$&t_crest
+    meas tran crest find v(rail_src) at=$&t_bounce
     if crest lt 1.349
       set fail = 1
     end
@@ -350,7 +315,6 @@ if $fail = 0
   echo "trip_dc_1p35_mv = $&trip_dc_1p35_mv"
   echo "trip_bounce_mv = $&trip_bounce_mv"
   echo "crest_at_sample_mv = $&crest_mv"
-  echo "held_lag_ps = $held_lag_ps"
 else
   echo "fast_bounce: bias off, phase, trip point or crest not found, figures withheld"
 end

@@ -38,7 +38,7 @@ xdut rail reflo refhi clk pd
 * The bias has a zero-current state and the SR latch a metastable point,
 * so both are steered to a settled state.
 .nodeset v(xdut.pbias)={vdd - 0.55} v(xdut.xbias.nref)=0.2
-.nodeset v(xdut.xcore.xlat.q)={vdd} v(xdut.xcore.xlat.qb)=0
+.nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
 save v(xdut.sh) v(xdut.lat) v(xdut.xcore.held) v(vddq)

@@ -31,7 +31,7 @@ xcore rail vth sh shb lat pbias cmp vddq vss core
 xwire_vth vth vss cparasitic c=20f
 xwire_sh sh vss cparasitic c=5f
 xwire_shb shb vss cparasitic c=5f
-.nodeset v(xcore.xlat.q)={vdd} v(xcore.xlat.qb)=0
+.nodeset v(xcore.xlat_q)={vdd} v(xcore.xlat_qb)=0
 
 .control
 option num_threads=1

@@ -24,7 +24,7 @@ xcore rail vth sh shb lat pbias cmp vddq 0 core
 xbias pd pbias vddq 0 bias
 xclock clk pd sh shb lat vddq 0 clockgen
 
-.nodeset v(xcore.xlat.q)=0 v(xcore.xlat.qb)={vdd}
+.nodeset v(xcore.xlat_q)=0 v(xcore.xlat_qb)={vdd}
 
 .control
 save v(xcore.held) v(rail) v(sh) v(lat) v(vddq)

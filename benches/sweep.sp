@@ -143,7 +143,7 @@ xdut rail reflo refhi clk pd
 + tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + cmp vddq 0 sampler
 
-.nodeset v(xdut.xcore.xlat.q)=0 v(xdut.xcore.xlat.qb)={vdd}
+.nodeset v(xdut.xcore.xlat_q)=0 v(xdut.xcore.xlat_qb)={vdd}
 
 .control
 save v(valid) v(busy) v(pd) v(cmp) v(vddq) v(xdut.sh) v(tap8)

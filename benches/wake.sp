@@ -45,7 +45,7 @@ xdut rail reflo refhi clk pd
 * latch then lands with cmp high. .ic holds it at cmp low through the
 * operating point and releases it in the transient, so the power-down state
 * is known and the first decision has to flip it.
-.ic v(xdut.xcore.xlat.q)=0 v(xdut.xcore.xlat.qb)={vdd}
+.ic v(xdut.xcore.xlat_q)=0 v(xdut.xcore.xlat_qb)={vdd}
 
 .control
 save v(cmp) v(pd) v(vddq) v(xdut.lat)

@@ -43,6 +43,8 @@ xneutn inn outn cap_cmim w=2.45u l=2.45u
 * Shorts the outputs while the S/H tracks and opens with the sample, so the
 * latch edge sees held minus vth integrated from zero and none of the track
 * history. It also keeps the pair's Miller capacitance off node a in track.
-xeq outp sh outn vss sg13_lv_nmos w=1u l=0.13u
+* Two mirrored halves, so that sh couples equally to both outputs.
+xeq1 outp sh outn vss sg13_lv_nmos w=1u l=0.13u
+xeq2 outn sh outp vss sg13_lv_nmos w=1u l=0.13u
 
 .ends preamp

@@ -7,11 +7,12 @@ xmn a sh held vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmp a shb held vddq sg13_lv_pmos w=2u l=0.13u ng=1   ; nearly off below 0.4 V, kept small
 
 * DUMMY SWITCH
-* Source and drain on held, driven by the opposite phases. The NMOS is 45
-* percent of the switch rather than half, because the switch leaves slightly
-* less than half of its channel charge on held and shb lags sh by one
-* inverter. At exactly half the pedestal sat near +3 mV at every corner.
-xdn held shb held vss sg13_lv_nmos w=3.6u l=0.13u ng=1
+* Source and drain on held, driven by the opposite phases. The NMOS is 55
+* percent of the switch rather than half. It is trimmed on the extracted
+* core, where the wiring couples held to sh a little more than to shb, and
+* shb lags sh by one inverter. At 45 percent the extracted pedestal sat near
+* -4 mV at tt.
+xdn held shb held vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
 
 * HOLD CAPACITOR

@@ -2,14 +2,21 @@
 # Widths are per finger, lengths in um. They must follow the circuit files.
 set switch_n {w 4 l 0.13 nf 2}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 3.6 l 0.13 nf 1}
+set dummy_n {w 4.4 l 0.13 nf 1}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set c1_side 2
 set c1_units 16
-# Units are connected to the rail from the left and the rest are spares with
-# both plates on node a. The attenuator must list exactly c1_connected units.
-set c1_connected 10
+# C1 has its top plates on node a and its Metal5 bottom plate on the rail,
+# which keeps the plate's own capacitance off node a. Units are connected from
+# the end next to C2, and the spares have both plates on the rail. The
+# attenuator must list exactly c1_connected units. Twelve, with the gate
+# capacitor at 3.6 um, gave the flattest extracted core (0.46 dB at worst at
+# tt and fast_hot, against 0.85 dB for eleven and 0.84 dB for thirteen). At
+# slow_cold the switch resistance sets the rail levels of 1.4 V and above,
+# which no count mends. The trim follows the wiring, so it must be redone
+# after any change near node a or held.
+set c1_connected 12
 set c2_side 2
 set neutral_side 2.45
 set c1_gate {w 3.6 l 1 nf 1}
@@ -18,7 +25,7 @@ set load_resistor {w 2 l 85}      ;# two in series per load
 set pre_tail {w 8 l 1 nf 1}
 set pre_pair {w 6 l 0.35 nf 2}    ;# one unit, two units per side
 set pre_sink {w 8 l 4 nf 1}       ;# one unit, two units per device
-set pre_equalizer {w 1 l 0.13 nf 1}
+set pre_equalizer {w 1 l 0.13 nf 1}  ;# one half
 set lat_pair {w 4 l 0.3 nf 1}     ;# one unit, two units per side
 set lat_clock_p {w 3 l 0.13 nf 1}
 set lat_clock_n {w 1.5 l 0.13 nf 1}
@@ -40,6 +47,9 @@ set spine_pitch 0.6
 set nmos_gap 0.8
 set pmos_gap 2.0
 set resistor_gap 0.6
+set front_gap 10.6
+set latch_gap 38
+set pair_gap 8
 set ports {rail vth sh shb lat pbias cmp vddq vss}
 
 proc snap {value} {
@@ -91,20 +101,28 @@ proc item_new {width height} {
 
 # MOS: strips alternate even and odd nets from the left. The gate leaves
 # from a pad left of the first strip and the bulk from the ring corner on the
-# right, on the side that faces the row's channel.
+# right, both on the side given by dir.
 # On one finger the generator's gate strap can come within 0.15 um of the
 # strips, so single fingers keep separate gate pads and get their own strap,
 # raised clear of the strip ends. Below 1 um the generator's gate pads themselves
 # sit too close to the strips, so those devices are drawn without any Via1
 # and get short Via1 pads here.
-proc mos {type size even odd gate bulk dir} {
+# Strips marked short also get only a Via1 pad at their middle instead of the
+# generator's Metal2 along the finger, which keeps the coupling between
+# neighbouring strips to Metal1. A spread single finger leaves from both ends.
+proc mos {type size even odd gate bulk dir {strips full}} {
     global half
     set w [dict get $size w]
     set l [dict get $size l]
     set nf [dict get $size nf]
     set bare [expr {$nf == 1 && $w < 1}]
-    if {$nf > 1} {
+    set short [expr {$strips in {short spread}}]
+    if {$nf > 1 && $short} {
+        set def [generate $type w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    } elseif {$nf > 1} {
         set def [generate $type w $w l $l nf $nf guard 1 conn_gates 1]
+    } elseif {$short} {
+        set def [generate $type w $w l $l nf 1 guard 1 viasrc 0 viadrn 0]
     } elseif {$bare} {
         set def [generate $type w $w l $l nf 1 guard 1 viasrc 0 viadrn 0 viagate 0]
     } else {
@@ -124,6 +142,20 @@ proc mos {type size even odd gate bulk dir} {
             set outer [expr {$k == 0 ? -0.4 : 0.4}]
             dict lappend item rects [list via1 [expr {$x - 0.1}] -$half [expr {$x + 0.1}] $half]
             dict lappend item rects [list metal2 $x -$half [expr {$x + $outer}] $half]
+        } elseif {$short} {
+            # even strips below the middle and odd ones above, so the pads of
+            # neighbouring strips do not face each other
+            set y [expr {($k % 2 == 0 ? -1 : 1) * max(0, $w / 2.0 - 0.4)}]
+            dict lappend item rects [list via1 [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]]
+            dict lappend item rects [list metal2 [expr {$x - $half}] [expr {$y - 0.26}] [expr {$x + $half}] [expr {$y + 0.26}]]
+            if {$strips eq "spread"} {
+                # out past the gate and bulk pins, so the two drops run apart
+                set out [expr {$k == 0 ? $x - 1.15 : $x + 1.15}]
+                dict lappend item rects [list metal2 [expr {min($x, $out) - $half}] [expr {$y - $half}] [expr {max($x, $out) + $half}] [expr {$y + $half}]]
+                set x $out
+            }
+            dict lappend item pins [list $net m2 $x $y]
+            continue
         }
         dict lappend item pins [list $net m2 $x 0]
     }
@@ -161,8 +193,8 @@ proc mos {type size even odd gate bulk dir} {
     return $item
 }
 
-# rppd: both heads and the ring leave upwards. The lower head's wire runs
-# over the body beside the upper head's.
+# rppd: both heads and the ring leave towards the row's channel, so the far
+# head's wire runs over the body.
 proc rppd {size top bottom bulk} {
     set w [dict get $size w]
     set l [dict get $size l]
@@ -191,7 +223,9 @@ proc top_exit {item x y} {
     return $item
 }
 
-proc cap_array {side count connected top bottom} {
+# Units next to the island are connected, and the spares further out have
+# both plates on the bottom net. Mirrored, the island is on the left.
+proc cap_array {side count connected top bottom {mirror 0}} {
     set def [generate cap_cmim w $side l $side]
     set unit [expr {$side + 1.2}]
     set pitch [expr {$unit + 0.4}]
@@ -206,31 +240,61 @@ proc cap_array {side count connected top bottom} {
     set island [expr {$sheet_right + 1.5}]
     set item [item_new [expr {$island + 0.5 - $sheet_left}] [expr {2 * $strap_high}]]
     set spares [expr {$count - $connected}]
-    set sheet_low [expr {$spares > 0 ? -$strap_high : -$unit / 2.0}]
-    dict lappend item rects [list metal5 $sheet_left $sheet_low $sheet_right [expr {$unit / 2.0}]]
+    dict lappend item rects [list metal5 $sheet_left [expr {-$unit / 2.0}] $sheet_right [expr {$unit / 2.0}]]
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$left + $i * $pitch}]
         dict lappend item cells [list $def $x 0]
-        if {$i < $connected} {
+        if {$i >= $spares} {
             dict lappend item rects [list metal6 [expr {$x - $plate}] 0 [expr {$x + $plate}] $strap_high]
         } else {
             dict lappend item rects [list metal6 [expr {$x - $plate}] [expr {-$strap_high}] [expr {$x + $plate}] 0]
             dict lappend item rects [list via5 [expr {$x - 0.31}] [expr {-$strap_mid - 0.31}] [expr {$x + 0.31}] [expr {-$strap_mid + 0.31}]]
+            # a narrow tab of the bottom plate under the via only
+            dict lappend item rects [list metal5 [expr {$x - 0.5}] [expr {-$strap_mid - 0.5}] [expr {$x + 0.5}] [expr {-$unit / 2.0}]]
         }
     }
-    dict lappend item rects [list metal6 [expr {$left - $plate}] $strap_low [expr {$island + 0.82}] $strap_high]
+    set first [expr {$left + $spares * $pitch}]
+    dict lappend item rects [list metal6 [expr {$first - $plate}] $strap_low [expr {$island + 0.82}] $strap_high]
     if {$spares > 0} {
-        set first [expr {$left + $connected * $pitch}]
-        dict lappend item rects [list metal6 [expr {$first - $plate}] [expr {-$strap_high}] [expr {$right + $plate}] [expr {-$strap_low}]]
+        set last [expr {$left + ($spares - 1) * $pitch}]
+        dict lappend item rects [list metal6 [expr {$left - $plate}] [expr {-$strap_high}] [expr {$last + $plate}] [expr {-$strap_low}]]
     }
     set item [top_exit $item $island $strap_mid]
     dict lappend item pins [list $top m5 $island [expr {$strap_mid - 0.95}]]
     dict lappend item pins [list $bottom m5 [expr {$sheet_left + 0.5}] 0]
     dict set item offset [expr {-($sheet_left + $island + 0.5) / 2.0}]
-    return [shift $item]
+    set item [shift $item]
+    if {$mirror} {
+        set item [mirror $item]
+    }
+    return $item
 }
 
-proc cap_block {side columns rows top bottom} {
+# Mirrors a centred item about its vertical axis. Only the unit cells'
+# positions change, which suits symmetric units.
+proc mirror {item} {
+    set cells {}
+    foreach cell [dict get $item cells] {
+        lassign $cell def x y
+        lappend cells [list $def [expr {-$x}] $y]
+    }
+    set rects {}
+    foreach shape [dict get $item rects] {
+        lassign $shape layer x1 y1 x2 y2
+        lappend rects [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+    }
+    set pins {}
+    foreach pin [dict get $item pins] {
+        lassign $pin net layer x y
+        lappend pins [list $net $layer [expr {-$x}] $y]
+    }
+    dict set item cells $cells
+    dict set item rects $rects
+    dict set item pins $pins
+    return $item
+}
+
+proc cap_block {side columns rows top bottom {mirror 0}} {
     set def [generate cap_cmim w $side l $side]
     set unit [expr {$side + 1.2}]
     set pitch [expr {$unit + 0.4}]
@@ -254,7 +318,11 @@ proc cap_block {side columns rows top bottom} {
     dict lappend item pins [list $top m5 $island -0.95]
     dict lappend item pins [list $bottom m5 [expr {$sheet_left + 0.5}] 0]
     dict set item offset [expr {-($sheet_left + $island + 0.5) / 2.0}]
-    return [shift $item]
+    set item [shift $item]
+    if {$mirror} {
+        set item [mirror $item]
+    }
+    return $item
 }
 
 # Moves a cap item's contents so that its bounding box is centred.
@@ -287,72 +355,73 @@ box values 0 0 0 0
 set project [pwd]
 
 # ROWS
-# Each row lists {gap item name}. A row's wires all go to one channel, so
-# the wires from two rows never meet in a channel.
+# A row is {dir align elements} and an element {gap item name options}. The
+# pins of an element drop to the channel it faces, which is the row's dir
+# unless the option side says otherwise. The options up and down send the
+# listed nets to the channel above or below instead.
+proc element {gap item name args} {
+    return [list $gap $item $name $args]
+}
+
 set rows {}
 
-# CAPACITORS
+# ATTENUATOR
+# Node a is on the upper heads of xr1c and xr2, beside the top plates of C2
+# and C1, straight below the switch.
 set row {}
-lappend row [list 0 [cap_block $hold_side 2 2 held vss] chold]
-lappend row [list 2 [cap_array $c1_side $c1_units $c1_connected rail a] c1]
-lappend row [list 2 [cap_block $c2_side 1 1 a vss] c2]
-lappend row [list 2 [cap_block $neutral_side 1 1 held outp] xpre_xneutp]
-lappend row [list 2 [cap_block $neutral_side 1 1 vth outn] xpre_xneutn]
-lappend rows [list s $row]
-
-# NMOS
-set row {}
-lappend row [list 0 [mos sg13_lv_nmos $switch_n a held sh vss s] xsh_xmn]
-lappend row [list $nmos_gap [mos sg13_lv_nmos $dummy_n held held shb vss s] xsh_xdn]
-set sinks {xsink1a outn xsink2a outp xsink_diodea xpre_nbias xsink_diodeb xpre_nbias xsink2b outp xsink1b outn}
-set gap 3
-foreach {name drain} $sinks {
-    lappend row [list $gap [mos sg13_lv_nmos $pre_sink $drain vss xpre_nbias vss s] xpre_$name]
-    set gap $nmos_gap
-    if {$name eq "xsink_diodea"} {
-        lappend row [list $nmos_gap [mos sg13_lv_nmos $pre_equalizer outp outn sh vss s] xpre_xeq]
-    }
-}
-set gap 3
-foreach {name size drain gate source} {
-    xclkn lat_clock_n xlat_latb lat vss
-    xresetp1 lat_reset xlat_pside xlat_latb vss
-    xresetp2 lat_reset xlat_nside xlat_latb vss
-    xreseto1 lat_reset xlat_outa xlat_latb vss
-    xcrossn1 lat_cross_n xlat_outa xlat_outb vss
-    xcrossn2 lat_cross_n xlat_outb xlat_outa vss
-    xreseto2 lat_reset xlat_outb xlat_latb vss
-    xinvan lat_inv_n xlat_seta xlat_outa vss
-    xinvbn lat_inv_n xlat_setb xlat_outb vss
-    xnandqn1 lat_nand xlat_q xlat_setb xlat_stackq
-    xnandqn2 lat_nand xlat_stackq xlat_qb vss
-    xnandbn1 lat_nand xlat_qb xlat_seta xlat_stackb
-    xnandbn2 lat_nand xlat_stackb xlat_q vss
-    xbufn lat_buf_n cmp xlat_qb vss
+set gap 0
+foreach {name top bottom} {
+    dummy1 vss vss xr1a xatt_top1 rail xr1b xatt_top1 xatt_top2
+    xr1c a xatt_top2 xr2 a vss dummy2 vss vss
 } {
-    lappend row [list $gap [mos sg13_lv_nmos [set $size] $drain $source $gate vss s] $name]
-    set gap $nmos_gap
+    lappend row [element $gap [rppd $att_resistor $top $bottom vss] xatt_$name]
+    set gap $resistor_gap
 }
-lappend rows [list s $row]
+lappend row [element 1.5 [cap_block $c2_side 1 1 a vss] c2]
+lappend row [element 2.4 [cap_array $c1_side $c1_units $c1_connected a rail 1] c1]
+lappend rows [list n top $row]
 
-# PMOS
+# SAMPLE AND HOLD
+# The switch takes a from the channel below and hands held to the channel
+# above, so a and held never share a channel.
 set row {}
-lappend row [list 0 [mos sg13_lv_pmos $switch_p a held shb vddq n] xsh_xmp]
-lappend row [list 0 [mos sg13_lv_pmos $dummy_p held held sh vddq n] xsh_xdp]
-lappend row [list $pmos_gap [mos sg13_lv_pmos $c1_gate rail rail a rail n] xatt_xc1_gate]
+lappend row [element $front_gap [mos sg13_lv_pmos $c1_gate rail rail a rail s] xatt_xc1_gate side s]
+lappend row [element $pmos_gap [mos sg13_lv_nmos $switch_n a held sh vss n short] xsh_xmn down a]
+lappend row [element $nmos_gap [mos sg13_lv_nmos $dummy_n held held shb vss n] xsh_xdn]
+lappend row [element $pmos_gap [mos sg13_lv_pmos $switch_p a held shb vddq n short] xsh_xmp down a]
+lappend row [element 0 [mos sg13_lv_pmos $dummy_p held held sh vddq n] xsh_xdp]
+lappend row [element $pmos_gap [cap_block $hold_side 2 2 held vss 1] chold]
+lappend rows [list n center $row]
+
+# PREAMP PAIR AND TAILS
+# The pair gates take held and vth from the channel below, and the outputs
+# leave upwards.
+set row {}
+lappend row [element $pair_gap [cap_block $neutral_side 1 1 held outp] xpre_xneutp down held]
 set gap $pmos_gap
 foreach {name drain gate} {
     dummy1 xpre_tail xpre_tail xin1a outn held xin2a outp vth
     xin2b outp vth xin1b outn held dummy2 xpre_tail xpre_tail
 } {
-    lappend row [list $gap [mos sg13_lv_pmos $pre_pair xpre_tail $drain $gate xpre_tail n] xpre_$name]
+    lappend row [element $gap [mos sg13_lv_pmos $pre_pair xpre_tail $drain $gate xpre_tail s short] xpre_$name down {held vth}]
     set gap 0
 }
+lappend row [element $pmos_gap [cap_block $neutral_side 1 1 vth outn 1] xpre_xneutn down vth]
 set gap $pmos_gap
 foreach {name drain} {
     xtail1 xpre_tail xtail2 xpre_tail xsink_ref xpre_nbias xtail3 xpre_tail xtail4 xpre_tail
 } {
-    lappend row [list $gap [mos sg13_lv_pmos $pre_tail $drain vddq pbias vddq n] xpre_$name]
+    lappend row [element $gap [mos sg13_lv_pmos $pre_tail $drain vddq pbias vddq n] xpre_$name]
+    set gap 0
+}
+
+# LATCH PMOS
+set gap $pmos_gap
+foreach {name drain gate} {
+    dummy1 xlat_tail xlat_tail xin1a xlat_pside outp xin2a xlat_nside outn
+    xin2b xlat_nside outn xin1b xlat_pside outp dummy2 xlat_tail xlat_tail
+} {
+    lappend row [element $gap [mos sg13_lv_pmos $lat_pair $drain xlat_tail $gate xlat_tail n] xlat_$name]
     set gap 0
 }
 set gap $pmos_gap
@@ -369,102 +438,163 @@ foreach {name size drain gate source} {
     xnandbp2 lat_nand xlat_qb xlat_q vddq
     xbufp lat_buf_p cmp xlat_qb vddq
 } {
-    lappend row [list $gap [mos sg13_lv_pmos [set $size] $drain $source $gate vddq n] $name]
+    lappend row [element $gap [mos sg13_lv_pmos [set $size] $drain $source $gate vddq n] $name]
     set gap 0
 }
-set gap $pmos_gap
-foreach {name drain gate} {
-    dummy1 xlat_tail xlat_tail xin1a xlat_pside outp xin2a xlat_nside outn
-    xin2b xlat_nside outn xin1b xlat_pside outp dummy2 xlat_tail xlat_tail
-} {
-    lappend row [list $gap [mos sg13_lv_pmos $lat_pair $drain xlat_tail $gate xlat_tail n] xlat_$name]
-    set gap 0
-}
-lappend rows [list n $row]
+lappend rows [list n center $row]
 
-# RESISTORS
+# LOADS AND SINKS
 set row {}
 set gap 0
 foreach {name top bottom} {
-    dummy1 vss vss xr1a rail xatt_top1 xr1b xatt_top2 xatt_top1
-    xr1c xatt_top2 a xr2 vss a dummy2 vss vss
+    rdummy1 vss vss xload1a xpre_load1 outn xload2a xpre_load2 outp
+    xload2b xpre_load2 vss xload1b xpre_load1 vss rdummy2 vss vss
 } {
-    lappend row [list $gap [rppd $att_resistor $top $bottom vss] xatt_$name]
+    lappend row [element $gap [rppd $load_resistor $top $bottom vss] xpre_$name]
     set gap $resistor_gap
 }
-set gap 3
-foreach {name top bottom} {
-    rdummy1 vss vss xload1a outn xpre_load1 xload2a outp xpre_load2
-    xload2b vss xpre_load2 xload1b vss xpre_load1 rdummy2 vss vss
-} {
-    lappend row [list $gap [rppd $load_resistor $top $bottom vss] xpre_$name]
-    set gap $resistor_gap
+# The equalizer is two mirrored halves, one on each side of the diode, so
+# that sh couples equally to outp and outn. As one device it put 2.2 fF from
+# sh on outp against 0.2 fF on outn, which left a 15 mV differential step at
+# the preamp outputs when sh fell.
+set sinks {xsink1a outn xsink2a outp xsink_diodea xpre_nbias xsink_diodeb xpre_nbias xsink2b outp xsink1b outn}
+set gap 2
+foreach {name drain} $sinks {
+    if {$name eq "xsink_diodea"} {
+        lappend row [element $gap [mos sg13_lv_nmos $pre_equalizer outp outn sh vss s spread] xpre_xeq1]
+        set gap $nmos_gap
+    }
+    lappend row [element $gap [mos sg13_lv_nmos $pre_sink $drain vss xpre_nbias vss s] xpre_$name]
+    set gap $nmos_gap
+    if {$name eq "xsink_diodeb"} {
+        lappend row [element $nmos_gap [mos sg13_lv_nmos $pre_equalizer outn outp sh vss s spread] xpre_xeq2]
+    }
 }
-lappend rows [list n $row]
+
+# LATCH NMOS
+set gap $latch_gap
+foreach {name size drain gate source} {
+    xclkn lat_clock_n xlat_latb lat vss
+    xresetp1 lat_reset xlat_pside xlat_latb vss
+    xresetp2 lat_reset xlat_nside xlat_latb vss
+    xreseto1 lat_reset xlat_outa xlat_latb vss
+    xcrossn1 lat_cross_n xlat_outa xlat_outb vss
+    xcrossn2 lat_cross_n xlat_outb xlat_outa vss
+    xreseto2 lat_reset xlat_outb xlat_latb vss
+    xinvan lat_inv_n xlat_seta xlat_outa vss
+    xinvbn lat_inv_n xlat_setb xlat_outb vss
+    xnandqn1 lat_nand xlat_q xlat_setb xlat_stackq
+    xnandqn2 lat_nand xlat_stackq xlat_qb vss
+    xnandbn1 lat_nand xlat_qb xlat_seta xlat_stackb
+    xnandbn2 lat_nand xlat_stackb xlat_q vss
+    xbufn lat_buf_n cmp xlat_qb vss
+} {
+    lappend row [element $gap [mos sg13_lv_nmos [set $size] $drain $source $gate vss s] $name]
+    set gap $nmos_gap
+}
+lappend rows [list s bottom $row]
+
+# TRACK ORDER
+# Node a, held and vth keep to one channel each, with vss between them and
+# anything else that runs alongside. The preamp outputs run as a pair with a
+# shield on each side and one between them.
+set channel_order(1) {xatt_top1 xatt_top2 vss rail shield a}
+set channel_order(2) {sh shb vddq vss held shield vth}
+set channel_order(3) {
+    pbias vddq xpre_tail xlat_tail shield outp shield outn shield
+    sh vss xlat_stackb xlat_stackq xpre_load1 xpre_load2
+    xpre_nbias xlat_latb xlat_nside xlat_outa xlat_outb xlat_pside xlat_q xlat_qb xlat_seta xlat_setb cmp lat
+}
 
 # CHANNELS
-# Channel k lies below row k. Pins of a row facing south use its own
-# channel, pins facing north the next one.
+# Channel k lies below row k. Each channel lists its nets from the bottom
+# up, and a shield is a vss line from the spine across the channel.
 set count [llength $rows]
-for {set k 0} {$k <= $count} {incr k} {
-    set channel_nets($k) {}
-}
 set index 0
 foreach entry $rows {
-    lassign $entry dir row
-    set channel [expr {$dir eq "n" ? $index + 1 : $index}]
-    set row_channel($index) $channel
+    lassign $entry dir align row
     foreach element $row {
-        lassign $element gap item name
+        lassign $element gap item name options
+        set side [expr {[dict exists $options side] ? [dict get $options side] : $dir}]
         foreach pin [dict get $item pins] {
             set net [lindex $pin 0]
-            if {[lsearch -exact $channel_nets($channel) $net] < 0} {
-                lappend channel_nets($channel) $net
+            set face $side
+            if {[dict exists $options up] && $net in [dict get $options up]} {
+                set face n
+            }
+            if {[dict exists $options down] && $net in [dict get $options down]} {
+                set face s
+            }
+            set channel [expr {$face eq "n" ? $index + 1 : $index}]
+            set from [expr {$face eq "n" ? "below" : "above"}]
+            lappend pin_channel($index,$name) $channel
+            if {![info exists side_nets($channel,$from)] || $net ni $side_nets($channel,$from)} {
+                lappend side_nets($channel,$from) $net
             }
         }
     }
     incr index
 }
+for {set k 0} {$k <= $count} {incr k} {
+    set below [expr {[info exists side_nets($k,below)] ? $side_nets($k,below) : {}}]
+    set above [expr {[info exists side_nets($k,above)] ? $side_nets($k,above) : {}}]
+    set found [lsort -unique [concat $below $above]]
+    set order [expr {[info exists channel_order($k)] ? $channel_order($k) : {}}]
+    set channel_nets($k) [lsearch -all -inline -not -exact $order shield]
+    if {[lsort $channel_nets($k)] ne $found} {
+        error "channel $k lists {[lsort $channel_nets($k)]} but holds {$found}"
+    }
+    set channel_order($k) $order
+}
 
 # Y PLACEMENT
 set y 0
 for {set k 0} {$k <= $count} {incr k} {
-    set nets [lsort $channel_nets($k)]
-    set channel_nets($k) $nets
-    set tracks [llength $nets]
+    set tracks [llength $channel_order($k)]
     if {$tracks == 0} {
-        set height 2.5
+        set height 1.0
     } else {
         set height [expr {2 * $channel_margin + ($tracks - 1) * $track_pitch}]
     }
     set position 0
-    foreach net $nets {
-        set track_y($k,$net) [snap [expr {$y + $channel_margin + $position * $track_pitch}]]
+    set shield_y($k) {}
+    foreach net $channel_order($k) {
+        set ty [snap [expr {$y + $channel_margin + $position * $track_pitch}]]
+        if {$net eq "shield"} {
+            lappend shield_y($k) $ty
+        } else {
+            set track_y($k,$net) $ty
+        }
         incr position
     }
     set y [expr {$y + $height}]
     if {$k < $count} {
         set tallest 0
-        foreach element [lindex $rows $k 1] {
+        foreach element [lindex $rows $k 2] {
             set tallest [expr {max($tallest, [dict get [lindex $element 1] height])}]
         }
-        set row_y($k) [snap [expr {$y + $tallest / 2.0}]]
+        set row_low($k) $y
+        set row_high($k) [expr {$y + $tallest}]
         set y [expr {$y + $tallest}]
     }
 }
-set top_y $y
 
 # PLACEMENT
 set drops {}
 set index 0
 foreach entry $rows {
-    lassign $entry dir row
+    lassign $entry dir align row
     set x 0
     foreach element $row {
-        lassign $element gap item name
+        lassign $element gap item name options
         set x [expr {$x + $gap}]
         set cx [snap [expr {$x + [dict get $item width] / 2.0}]]
-        set cy $row_y($index)
+        set half_height [expr {[dict get $item height] / 2.0}]
+        switch $align {
+            top {set cy [snap [expr {$row_high($index) - $half_height}]]}
+            bottom {set cy [snap [expr {$row_low($index) + $half_height}]]}
+            default {set cy [snap [expr {($row_low($index) + $row_high($index)) / 2.0}]]}
+        }
         set number 0
         foreach cell [dict get $item cells] {
             lassign $cell def dx dy
@@ -480,35 +610,27 @@ foreach entry $rows {
             lassign $shape layer x1 y1 x2 y2
             rect $layer [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]
         }
-        foreach pin [dict get $item pins] {
+        foreach pin [dict get $item pins] channel $pin_channel($index,$name) {
             lassign $pin net layer dx dy
-            lappend drops [list $net $layer [snap [expr {$cx + $dx}]] [snap [expr {$cy + $dy}]] $row_channel($index)]
+            lappend drops [list $net $layer [snap [expr {$cx + $dx}]] [snap [expr {$cy + $dy}]] $channel]
         }
         set x [expr {$x + [dict get $item width]}]
     }
-    set row_width($index) $x
     incr index
 }
 
 # SPINES
-# Nets in more than one channel, and every port, rise on Metal4 spines left
-# of the rows.
-foreach net $ports {
-    set spine_nets($net) 1
-}
+# Nets in more than one channel rise on Metal4 spines left of the rows. The
+# clock phases take neighbouring spines, so their paths to the switch and
+# the dummy match.
 foreach k [array names channel_nets] {
     foreach net $channel_nets($k) {
         lappend net_channels($net) $k
     }
 }
-foreach net [array names net_channels] {
-    if {[llength $net_channels($net)] > 1} {
-        set spine_nets($net) 1
-    }
-}
-set spine_order $ports
-foreach net [lsort [array names spine_nets]] {
-    if {[lsearch -exact $spine_order $net] < 0} {
+set spine_order {sh shb}
+foreach net [lsort [array names net_channels]] {
+    if {[llength $net_channels($net)] > 1 && $net ni $spine_order} {
         lappend spine_order $net
     }
 }
@@ -519,6 +641,7 @@ foreach net $spine_order {
 }
 
 # DROPS
+set checked {}
 foreach drop $drops {
     lassign $drop net layer x y channel
     set ty $track_y($channel,$net)
@@ -542,9 +665,33 @@ foreach drop $drops {
             square via4 $x $y 0.29
         }
     }
-    rect metal4 [expr {$x - $half}] [expr {min($y, $ty) - $half}] [expr {$x + $half}] [expr {max($y, $ty) + $half}]
-    square via3 $x $ty 0.29
+    set low [expr {min($y, $ty) - $half}]
+    set high [expr {max($y, $ty) + $half}]
+    rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    # A drop that lands beside another drop of its net shares that one's via.
+    set shared {}
+    if {[info exists track_x($channel,$net)]} {
+        foreach other $track_x($channel,$net) {
+            if {abs($other - $x) < 0.51} {
+                set shared $other
+            }
+        }
+    }
+    if {$shared eq ""} {
+        square via3 $x $ty 0.29
+    } else {
+        rect metal4 [expr {min($x, $shared) - $half}] [expr {$ty - $half}] [expr {max($x, $shared) + $half}] [expr {$ty + $half}]
+    }
     lappend track_x($channel,$net) $x
+    # Drops of two nets from the rows on both sides of a channel must not meet.
+    foreach other $checked {
+        lassign $other other_net other_x other_low other_high
+        set apart [expr {abs($other_x - $x)}]
+        if {$other_net ne $net && $apart < 0.505 && $other_low < $high + 0.21 && $low < $other_high + 0.21} {
+            error "drops of $net and $other_net meet at x $x in channel $channel"
+        }
+    }
+    lappend checked [list $net $x $low $high]
 }
 
 # TRACKS
@@ -556,14 +703,26 @@ foreach key [array names track_x] {
         square via3 $spine_x($net) $track_y($key) 0.29
     }
     set ty $track_y($key)
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$ty - $half}] \
+    set track_low($key) [tcl::mathfunc::min {*}$xs]
+    rect metal3 [expr {$track_low($key) - $half}] [expr {$ty - $half}] \
         [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$ty + $half}]
+    lappend channel_x($channel) {*}$xs
+}
+foreach k [array names shield_y] {
+    foreach ty $shield_y($k) {
+        set right [tcl::mathfunc::max {*}$channel_x($k)]
+        rect metal3 [expr {$spine_x(vss) - $half}] [expr {$ty - $half}] [expr {$right + $half}] [expr {$ty + $half}]
+        square via3 $spine_x(vss) $ty 0.29
+    }
 }
 
 foreach net $spine_order {
     set ys {}
     foreach channel $net_channels($net) {
         lappend ys $track_y($channel,$net)
+        if {$net eq "vss"} {
+            lappend ys {*}$shield_y($channel)
+        }
     }
     set x $spine_x($net)
     set low [tcl::mathfunc::min {*}$ys]
@@ -573,14 +732,20 @@ foreach net $spine_order {
 }
 
 # PORTS
-foreach net $ports {
-    square metal4 $spine_x($net) $label_y($net) 0.29
-    label $net c metal4
-    port make
-}
-foreach net {a held} {
-    square metal4 $spine_x($net) $label_y($net) 0.29
-    label $net c metal4
+# Ports on a spine are labelled at its top, the others at the left end of
+# their one track.
+foreach net [concat $ports a held] {
+    if {[info exists spine_x($net)]} {
+        square metal4 $spine_x($net) $label_y($net) 0.29
+        label $net c metal4
+    } else {
+        set k [lindex $net_channels($net) 0]
+        square metal3 $track_low($k,$net) $track_y($k,$net) 0.29
+        label $net c metal3
+    }
+    if {$net in $ports} {
+        port make
+    }
 }
 
 # OUTPUT

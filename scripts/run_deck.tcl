@@ -101,7 +101,19 @@ dict for {key value} $params {
     puts $out ".param $key=$value"
 }
 puts $out ".option reltol=1e-4 method=gear"
-foreach cell {core dac bias clockgen} {
+# The decks probe and steer the core by the flat net names of its extraction,
+# which signoff extract writes. The block files stay for decks that use a
+# block alone.
+set extracted [file join $root build extracted core.spice]
+if {![file readable $extracted]} {
+    puts stderr "no $extracted, run signoff extract signoff/core.toml core first"
+    exit 2
+}
+foreach cell {attenuator sample_hold preamp latch} {
+    puts $out ".include [file join $root circuits $cell.spice]"
+}
+puts $out ".include $extracted"
+foreach cell {dac bias clockgen} {
     puts $out ".include [file join $root circuits $cell.spice]"
 }
 puts $out [join [lrange $body 1 end] "\n"]

@@ -20,7 +20,7 @@ The earlier sensor of this kind (On-Chip Noise Sensor for Integrated Circuit Sus
 |---|---|---|
 | attenuator | circuits/attenuator.spice | rail a vss |
 | sample_hold | circuits/sample_hold.spice | a held sh shb vddq vss |
-| preamp | circuits/preamp.spice | inp inn outp outn pbias vddq vss |
+| preamp | circuits/preamp.spice | inp inn outp outn sh pbias vddq vss |
 | latch | circuits/latch.spice | inp inn lat cmp vddq vss |
 | core | circuits/core.spice | rail vth sh shb lat pbias cmp vddq vss |
 | dac | circuits/dac.spice (written by scripts/dac_netlist.tcl) | reflo refhi tap0 ... tap63 vth vss |
@@ -28,6 +28,8 @@ The earlier sensor of this kind (On-Chip Noise Sensor for Integrated Circuit Sus
 | clockgen | circuits/clockgen.spice | clk pd sh shb lat vddq vss |
 | sampler | circuits/sampler.spice | rail reflo refhi clk pd tap0 ... tap63 cmp vddq vss |
 | sweep_sequencer | rtl/sweep_sequencer.sv | clk rst_n start full decisions[7:0] cmp pd tap[63:0] count[7:0] index[5:0] valid busy |
+
+The preamp's outputs are shorted while the S/H tracks and released with the sample, so the latch sees held minus vth integrated over the 1.2 to 1.3 ns before its edge and nothing of the input's history. NMOS sinks take half of each branch, which doubles the load resistance at the same common mode. The string's output carries 350 fF of decoupling against the ripple that the preamp tail puts on vth in track.
 
 cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi - reflo)/64, so with the bench levels of 0.2 and 0.4 V tap 0 is 0.8 V on the rail and tap 56 is 1.5 V. The sample is taken as sh falls at the falling clk edge, the latch fires 1.2 ns later at tt, and the S/H returns to track 2 ns after that. The sequencer moves the tap on the rising edge, while the S/H tracks.
 
@@ -66,6 +68,8 @@ The project needs these tools on the path:
 | Icarus Verilog 13 | the sequencer in d_cosim and its smoke bench |
 | Yosys with read_slang | the sequencer's synthesis check |
 | tclsh with tcllib | measurement scripts and their tests |
+| Magic with the kit's device generators | the drawn core and its extraction |
+| KLayout's Python module ($PYTHON_EXE) | the layout picture only, because Magic's batch plot draws outlines |
 | the IHP SG13G2 kit under $PDK_ROOT | device models |
 
 ## Use
@@ -78,14 +82,24 @@ The tests build the sequencer from source, check the generated string netlist, r
 
     make test
 
-The runs that cover the plan's review are make targets run by hand. Each writes its run folder under build/decks:
+The layout of the core is built from its Magic Tcl script into build/layout/core.gds, and every bench of signoff/sampler.toml simulates Magic's extraction of it. signoff/core.toml takes the drawn core alone through DRC, LVS and the flatness row:
+
+    make layout
+    make layout-png
+
+The runs that cover the plan's review are make targets run by hand. They take the core from its extraction (make extract), and each writes its run folder under build/decks:
 
 | Target | Run |
 |---|---|
 | make preamp | preamp gain and pair Vsd minus Vdsat at vcm 0.2 V at fast_hot, tt and slow_cold |
+| make preamp-edge | preamp output differential at the latch edge against held minus vth, at the three corners |
+| make kickback | latch kickback onto held and vth at tt |
+| make systematic-offset | comparator trip point minus held at taps 0, 32 and 63 at tt |
+| make offset-corners | 30-sample offset sigma at slow_cold and fast_hot |
 | make margin | coarse-sweep margin at the comparator input against the sampling phase |
 | make settling | core at slow_cold with the bench bounce, each sample's error against rail/4 |
 | make pedestal-edges | pedestal at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases |
+| make crossings | each block's shortest bench at the crossings of the supply and temperature ranges |
 | make cpu | each bench's ngspice CPU time from the last sign-off run |
 
 `tclsh scripts/run_deck.tcl CORNER DECK` runs any deck by hand at one of the three corners or at the crossings (slow_hot, fast_hot_lv, fast_cold, sf, fs, slow_bcs, fast_wcs).

@@ -19,6 +19,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The preamp pair's Miller capacitance loaded node a through the tracking switch up to the preamp's output pole. The attenuator dipped near 90 MHz and missed the flatness row at slow_cold (0.52 dB). Capacitors of 19 fF from each preamp input to the opposite output cancel it, and slow_cold now reads 0.17 dB. Wired the wrong way (each input to its own drain) they gave 1.46 dB.
 - A dummy of exactly half the switch width left +2.6 to +3.5 mV of pedestal. The switch leaves about 45 percent of its channel charge on held, and shb lags sh by one inverter (29 ps at tt), so the dummy turns on after the switch has opened and takes charge from held alone. A 45 percent dummy (3.6 um) gives -0.8 to +1.4 mV at every corner and crossing run. The trim holds only while shb lags sh: with aligned phases the pedestal at fast_hot and 0.2 V held reads 2.5 mV for a 50 ps edge.
 
+- The flatness row held only with the rail at 1.2 V. With the bench sweeping the rail from 0.8 to 1.6 V, slow_cold reads 0.93 dB at 1.6 V, because the NMOS switch's resistance rises from about 300 ohm with node a at 0.3 V to about 720 ohm at 0.4 V, and the PMOS of the gate is off over the whole held range. Three attempts were recorded on the schematic, each with C1 re-trimmed:
+  - an 8 um switch (the present one): pedestal -1.3 to +0.95 mV at the three corners, flatness 0.71 dB at slow_cold and 1.6 V;
+  - a 16 um switch with the dummy at 7.2 um and at 6 um: flatness within 0.35 dB at every level, but pedestal +0.4 to +5.1 mV and -9.4 to -0.5 mV, so no dummy width brings every corner and held value within 2 mV;
+  - a 12 um switch with a 5.1 um dummy: flatness 0.44 dB at 1.6 V and slow_cold, pedestal -2.8 to +1.7 mV.
+  Capacitors from the rail to the joints of the top leg, and a C1 of MIM only, did not reduce the spread between rail levels. A longer switch has a lower threshold but a larger product of channel charge and resistance, so the length stays at 0.13 um. The row stays open at slow_cold with the rail at 1.6 V. A bootstrapped switch is the next step. A trial outside the project, with the switch gate held at node a plus 0.85 VDDQ, kept a 4 um switch within 0.5 dB over the whole rail range at every corner, and a transistor bootstrap with a 3 um switch and a 2 um dummy gave a pedestal of -1.3 to +1.9 mV. Its AC operating point cannot hold the bootstrap capacitor's charge, so the flatness bench must become a transient one first, and the change needs its own review.
+- The same switch limits the fast bounce. Held lags the rail most near the crest, where the switch resistance is highest, and at slow_cold the recorded crest stays 0.63 dB below the DC one after the fixes below. The fast_bounce row is open there for the same reason as the flatness row.
+
 ## Preamplifier and latch
 
 - With 15 kohm loads the preamp pair fell into triode at fast_hot and vcm 0.2 V (Vsd minus Vdsat of -75 mV, gain 2). The bias is PTAT, so the tail runs at 25, 41 and 67 uA at slow_cold, tt and fast_hot, and the output common mode follows it. The loads are now 10.9 kohm, which leaves 40 mV of margin at fast_hot.
@@ -26,6 +33,24 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - PMOS fingers wider than about 10 um fall in a model bin with a threshold about 90 mV higher (Vsg of 0.593 V against 0.507 V at slow_cold for one 24 um finger). The pair uses four fingers of 6 um.
 - The first latch had 9 mV of offset sigma, dominated by the 0.2 um2 cross-coupled NMOS, and the comparator reached 2.8 mV at tt. A larger input pair and 2 um2 cross-coupled NMOS bring the latch to 5.5 mV and the comparator to 2.1 mV. A longer cross-coupled PMOS made it worse (12.6 mV), because it regenerates later.
 - Kickback from the latch input lifts the preamp outputs by 130 to 190 mV when lat rises. It leaves the trip point between 2.6 mV below and 0.4 mV above the held value at the comparator input, against the plan's 0.5 mV for systematic offset. At ss, 1.08 V and 125 C the first decision after the operating point was wrong, and the later ones were right.
+
+- A 150 mV bounce at 500 MHz sampled on its crest was recorded 0.75 dB low at tt (fast_bounce on the previous preamp). The preamp followed held during track and was still behind when the latch fired. An NMOS between outp and outn, driven by sh, now equalizes the outputs in track and opens with the sample, so every decision integrates held minus vth from zero.
+- Equalizing alone cut the gain that the latch sees, because the outputs settle for only Dl (1.2 to 1.3 ns). The loads were doubled to 22 kohm and NMOS sinks, mirrored from a local diode fed by one more pbias unit, take half of each branch, so the common mode is unchanged and the static gain rose from 3.4 to 3.6 to between 5.7 and 6.3 (make preamp). The gain at the latch edge went from 3.59 to 4.15 at tt, 3.96 at slow_cold and 4.60 at fast_hot (make preamp-edge, schematic). The offset sigma of 30 samples went from 2.19 to 1.69 mV at tt.
+- With the neutralization capacitors removed, held moved by 4 to 5.6 mV before the latch edge in the pedestal bench, where held sits 100 mV from tap 32. Once the equalizer opens, the outputs swing by the gain times held minus vth, and the pair's gate-drain capacitance carries that back onto held. Cross-coupled capacitors of 9.4 fF, near the gate-drain capacitance rather than the former 19 fF, cancel it and keep the pedestal within the row.
+- The latch kickback at tt fell from 25.5 to 18.0 mV on held and from 31.3 to 7.1 mV on vth as lat rises, and from -46.5 to -6.3 mV on vth as lat falls (make kickback, the same deck on the previous and present circuits). The smaller neutralization and the string's decoupling account for it. The systematic offset through the string is -0.69, -0.31 and -0.86 mV at taps 0, 32 and 63 (make systematic-offset, tt).
+
+## String DAC
+
+- After the preamp was equalized, the fast bounce was still recorded 0.63 dB low at tt. In track the preamp tail follows half of held, and the pair's gate capacitance carries a 500 MHz ripple of 4.9 mV onto vth through the tap impedance of about 5 kohm. The units are now about 95 ohm (4 um by 1.2 um) and the pass switches 4 um, and 350 fF of MIM decouples vth. The ripple fell to 1.3 mV and the figure to 0.44 dB at tt (fast_bounce, schematic). The string draws about 33 uA from the bench references.
+- The decoupling slows a tap change. The string bench reads 0.69 mV of error 5 ns after a step from tap 48 to tap 56 at slow_cold against the plan's 0.5 mV, and 0.10 mV at tt. The sequencer moves the tap on the rising edge, so the next sample comes about 10 ns later. The time constant that these figures imply (1.4 ns) puts the error near 0.02 mV by then, an estimate that was not run.
+
+## Core layout
+
+- The first drawn core sent almost every net to a bundle of parallel Metal4 lines at one edge. Its extraction put 36 fF between node a and held, across the sample switch, 26 fF between held and outn and 53 fF between the preamp outputs, and the flatness read 2.2 to 2.3 dB. The floorplan now keeps a, held and vth each in one channel, with vss shields around the outp and outn pair and between held and vth. The couplings fell to 1.9 fF (a to held), 0.8 fF (held to outn) and 0.8 fF (outp to outn). Node a still carries 24 fF, most of it inside the C1 array, the gate capacitor and the switch.
+- C1's bottom plate was moved from node a to the rail, which took about 6 fF of substrate capacitance off a. Twelve units and a 3.6 um gate capacitor give 0.46 dB at worst at tt and fast_hot on the extracted core.
+- On the extracted core the pedestal read -3.6 to -4.3 mV at tt, because the wiring couples held to sh and shb unequally. The dummy NMOS was widened from 3.6 to 4.4 um in the schematic and the layout, and the pedestal now reads 0.17 to 0.79 mV at every corner and held value.
+- The gain that the latch sees fell from 4.15 on the schematic to 2.82 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
+- The benches steer the SR latch by the flat net names of the extraction (xlat_q, xlat_qb), because a .nodeset or .ic on a hierarchical name is refused once the core is extracted. The decks therefore run on the extracted core only, and scripts/run_deck.tcl stops if the extraction is missing.
 
 ## Sequencer
 
