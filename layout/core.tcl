@@ -497,13 +497,15 @@ lappend rows [list s bottom $row]
 # TRACK ORDER
 # Node a, held and vth keep to one channel each, with vss between them and
 # anything else that runs alongside. The preamp outputs run as a pair with a
-# shield on each side and one between them.
+# shield on each side and one between them. The latch's pside, outa, outb
+# and nside run in mirror order between two shields, because latb beside nside
+# alone gave the comparator about 15 mV of offset.
 set channel_order(1) {xatt_top1 xatt_top2 vss rail shield a}
 set channel_order(2) {sh shb vddq vss held shield vth}
 set channel_order(3) {
     pbias vddq xpre_tail xlat_tail shield outp shield outn shield
     sh vss xlat_stackb xlat_stackq xpre_load1 xpre_load2
-    xpre_nbias xlat_latb xlat_nside xlat_outa xlat_outb xlat_pside xlat_q xlat_qb xlat_seta xlat_setb cmp lat
+    xpre_nbias xlat_latb shield xlat_pside xlat_outa xlat_outb xlat_nside shield xlat_q xlat_qb xlat_seta xlat_setb cmp lat
 }
 
 # CHANNELS
