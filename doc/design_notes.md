@@ -50,6 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - C1's bottom plate was moved from node a to the rail, which took about 6 fF of substrate capacitance off a. Twelve units and a 3.6 um gate capacitor give 0.46 dB at worst at tt and fast_hot on the extracted core.
 - On the extracted core the pedestal read -3.6 to -4.3 mV at tt, because the wiring couples held to sh and shb unequally. The dummy NMOS was widened from 3.6 to 4.4 um in the schematic and the layout, and the pedestal now reads 0.17 to 0.79 mV at every corner and held value.
 - The gain that the latch sees fell from 4.15 on the schematic to 2.82 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
+- The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The trip point then sits 3.2 mV below held at tap 32 and tt (offset deck, nominal sample), against 0.3 mV on the schematic.
 - The benches steer the SR latch by the flat net names of the extraction (xlat_q, xlat_qb), because a .nodeset or .ic on a hierarchical name is refused once the core is extracted. The decks therefore run on the extracted core only, and scripts/run_deck.tcl stops if the extraction is missing.
 
 ## Sequencer
