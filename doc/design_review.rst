@@ -66,37 +66,37 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The preamp followed held in track and was still behind when the latch fired, so a 150 mV bounce at 500 MHz sampled on its crest was recorded about 0.5 dB low.
      - serious
      - An NMOS equalizer on sh shorts the preamp outputs in track and opens with the sample. NMOS sinks and 22 kohm loads raise the gain that the latch sees, and the string's output is decoupled against the ripple that the preamp tail puts on vth.
-     - Project row fast_bounce (``benches/fast_bounce.sp``, at most 0.5 dB at every corner). FAST_BOUNCE_RESULT
+     - Project row fast_bounce (``benches/fast_bounce.sp``, at most 0.5 dB at every corner). On the extracted core 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot, against 0.75 dB at tt for the previous preamp on the schematic. Open at slow_cold, where held lags the rail near the crest because the switch resistance is highest there (R12).
    * - R12
      - Flatness held only with the rail at 1.2 V. At slow_cold with the rail at 1.6 V the switch resistance doubles and the gain departs by about 1 dB.
      - serious
      - The bench sweeps the rail from 0.8 to 1.6 V and reports the worst level. Three switch sizes were tried with the dummy re-trimmed (design notes). None meets both the flatness and the pedestal rows, so the row is open at slow_cold and 1.6 V, and a bootstrapped switch with its own review is next.
-     - attenuator_ac at every corner, five rail levels. FLATNESS_RESULT
+     - attenuator_ac at every corner, five rail levels. On the extracted core the worst level reads 0.43 dB at tt and 0.45 dB at fast_hot. At slow_cold the rail levels of 0.8 to 1.2 V read 0.28 to 0.39 dB, 1.4 V reads 0.51 dB and 1.6 V 1.25 dB, so the row is open there.
    * - R13
      - The compensation had about 17 fF of margin, and the AC bench biased the core from ideal sources.
      - serious
      - The bias block and the clock generator with clk held high drive the core in attenuator_ac. C1 is sixteen 2 um MIM units, of which the layout script connects a chosen number, and it is trimmed on the extracted core.
-     - attenuator_ac on the extracted core, in ``signoff/core.toml`` and in ``signoff/sampler.toml``. CORE_RESULT
+     - attenuator_ac on the extracted core, in ``signoff/core.toml`` and in ``signoff/sampler.toml``. DRC clean and LVS matched. Twelve of the sixteen C1 units are connected with a 3.6 um gate capacitor. The flatness is given under R12, and the planted layout fault (dummy gate on sh) is caught by LVS.
    * - R14
      - The offset and decision benches fed vth through one resistor and one switch, so the latch kickback became a systematic offset that a model would inherit.
      - serious
      - Both benches move reflo and refhi together through the real string, with every tap line through 2 kohm. The kickback onto held and vth was cut by the smaller neutralization and the string's decoupling.
-     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset``: SYSTEMATIC_RESULT
+     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset`` on the extracted core at tt: -3.57, -3.17 and -3.58 mV at taps 0, 32 and 63, against -0.69, -0.31 and -0.86 mV on an intermediate schematic. The extracted latch adds about 3 mV of systematic offset, over the budget of 0.5 mV, and the sweep reads tap 32 one count low because of it.
    * - R15
      - The preamp gain was 3.4 to 3.8 against the planned 6, and the offset sigma at fast_hot was 2.63 mV against 3 mV.
      - serious
      - The equalized preamp with sinks, reviewed before it was built (P1 to P4 below). The gain at the latch edge is 4.15, 3.96 and 4.60 at tt, slow_cold and fast_hot (``make preamp-edge``).
-     - Offset row (30 samples at tt in CI) and ``make offset-corners``. OFFSET_RESULT
+     - Offset row (30 samples at tt in CI) and ``make offset-corners``. 2.09 mV at tt on the extracted core (CI). ``make offset-corners`` has not yet been run on the extracted core, so slow_cold and fast_hot are not recorded for the final design.
    * - R16
      - The wake bench's first expected decision was the SR latch's power-down state, so a decision taken before the bias started counted as right.
      - minor
      - The first expected decision is 1 against a power-down state of 0, the overdrive is 5 mV at the comparator, and wake_ns runs to the cmp edge. The bench fails if cmp is not 0 in power-down.
-     - Wake row at every corner. WAKE_RESULT
+     - Wake row at every corner. 73.2, 54.9 and 53.3 ns at tt, slow_cold and fast_hot on the extracted core.
    * - R17
      - Bench hygiene: reused measures, held read after lat at fast_hot, one CPU time for three transients, and an ideal OR gate on pd in the sweep.
      - minor
      - Every measure is reset and checked before use, held is read 100 ps before its own lat edge, each transient is timed, and pd passes through the kit's sg13g2_or2_1. The noise estimate from .noise is still to come with the model.
-     - The benches themselves. The sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 with the standard cell, as with the ideal gate. SWEEP_RESULT
+     - The benches themselves. The sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 with the standard cell, as with the ideal gate. On the extracted core the sweep counts 12, 12, 12, 9, 5, 3, 0 and 0 at every corner (count_error 1.0).
 
 The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neutralization) was read before it was built by a reviewer who had only the specification, the plan and the change. Its findings:
 
@@ -113,17 +113,17 @@ The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neut
      - If decision time were counted from clk, the sample delay and Dl would leave about 2.45 ns at slow_cold, and shortening Dl would cut the edge gain and push the offset near 3 mV. An ff, 1.32 V, -40 C crossing could shorten Dl to 0.8 ns.
      - serious
      - None needed for the row, which counts from the latch clock edge, as the decision bench does. Dl was left as it is. The crossing was run.
-     - Decision row DECISION_RESULT. ``make crossings`` at fast_cold: CROSS_DECISION.
+     - Decision row 0.77, 1.14 and 0.65 ns at tt, slow_cold and fast_hot on the schematic after the change. On the extracted core 2.30, 3.65 and 1.74 ns, which misses the row, because the latch wiring loads outa and outb with about 42 fF each. The row is open until the latch is drawn more compactly.. ``make crossings`` at fast_cold: 0.51 ns on an intermediate schematic, not yet repeated on the extracted core.
    * - P2
      - The sink gate node carries about 1.3 pF and sags in power-down, which could add tens of ns to the wake-up.
      - minor
      - None. The node charges from 10 uA within the wake budget.
-     - Wake row: WAKE_RESULT2
+     - Wake row: 73.2, 54.9 and 53.3 ns at tt, slow_cold and fast_hot on the extracted core.
    * - P3
      - The equalizer adds gate load to sh, which could slow its fall and widen the sh to shb skew that the dummy trim relies on.
      - minor
      - None. A trial deck on the clock generator read the sh fall and the skew within 1 ps of the values without the equalizer (30 to 40 ps and 20 to 46 ps).
-     - Pedestal row at every corner and held value: PEDESTAL_RESULT
+     - Pedestal row at every corner and held value: 0.86 to 1.76 mV on the extracted core at every corner and held value.
    * - P4
      - The sinks and loads add systematic offset unless they are matched in the layout.
      - minor

@@ -35,27 +35,29 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-From the last whole run of `signoff run signoff/sampler.toml` (through `.ci/run`), on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on an extracted layout are judged on the schematic until the core is drawn.
+The figures come from the last whole run of `.ci/run` on a clean clone (`signoff run` of signoff/core.toml and signoff/sampler.toml). The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are still schematics with estimated wire loads. signoff labels such a mixed run "schematic", because not every cell is extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| attenuator_flatness | at most 0.5 dB | 0.113 | 0.174 | 0.105 | met (schematic) |
-| pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.09 / 0.49 / 0.94 | 0.55 / 0.95 / 1.19 | 0.95 / 0.35 / 0.24 | met (schematic) |
-| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 0.78 / 0.78 | 1.16 / 1.16 | 0.67 / 0.65 | met (schematic) |
-| offset_sigma, 30 samples | at most 3 mV | 2.19 | 2.07 | 2.63 | met (schematic); slow_cold and fast_hot run outside CI |
-| wake_time | at most 500 ns | 11.2 | 51.4 | 11.2 | met (schematic) |
-| bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic) |
-| active_current | at most 300 uA | 111.1 | | | met (schematic) |
-| sweep_typical | at most 1 count | 0.21 | | | met (schematic) |
-| sweep_corners | at most 1 count | 0.21 | 0.21 | 0.21 | met (schematic) |
+| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.433 | 1.247 | 0.455 | pending at slow_cold, where the rail at 1.4 V reads 0.51 dB and at 1.6 V 1.25 dB (extracted core) |
+| pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 1.64 / 1.73 / 1.23 | 1.56 / 1.50 / 0.86 | 1.12 / 1.76 / 1.44 | met (extracted core) |
+| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 2.30 / 2.30 | 3.64 / 3.65 | 1.77 / 1.74 | pending, missed on the extracted core (0.77, 1.14 and 0.65 ns on the schematic) |
+| offset_sigma, 30 samples | at most 3 mV | 2.09 | | | met (extracted core) |
+| wake_time | at most 500 ns | 73.2 | 54.9 | 53.3 | met (extracted core) |
+| bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
+| active_current | at most 300 uA | 134.8 | | | met (extracted core) |
+| sweep_typical | at most 1 count | 1.0 | | | met at the limit (extracted core) |
+| sweep_corners | at most 1 count | 1.0 | 1.0 | 1.0 | met at the limit (extracted core) |
+| fast_bounce (project row) | at most 0.5 dB | 0.33 | 0.57 | 0.38 | pending at slow_cold (extracted core) |
 | model_agreement | at most 8 mV | | | | pending, the model is not built |
-| logic_bench | 0 failures | | | | pending, the logic bench is not built |
-| logic_reset | 0 unknown outputs | | | | pending, the reset test is not built |
+| logic_bench, logic_reset | 0 | | | | pending, not built |
 | flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | | pending, the flow is not built |
-| input_impedance (stretch) | at least 1 kohm | 1581 | 1520 | 1653 | met (schematic) |
-| powerdown_current (stretch) | at most 50 nA | 10.3 | | | met (schematic) |
+| input_impedance (stretch) | at least 1 kohm | 1145 | 1115 | 1182 | met (extracted core) |
+| powerdown_current (stretch) | at most 50 nA | 10.3 | | | met (extracted core) |
 
-Every coarse-sweep tap count equals its ideal count rounded, at all three corners: 12, 12, 12, 9, 6, 3, 0 and 0 for taps 0 to 56 against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
+The sweep counts 12, 12, 12, 9, 5, 3, 0 and 0 for taps 0 to 56 at every corner, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0, so tap 32 is one count low. On the extracted core the comparator needs held about 3 mV above the tap before it reads 1, against 0.3 mV on the schematic (design notes), and the two samples that lie 1 mV either side of tap 32 both read 0.
+
+The drawn core is 34,603 um2 with 921 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
 
 ## Tools
 
@@ -106,20 +108,22 @@ The runs that cover the plan's review are make targets run by hand. They take th
 
 ## CPU time
 
-ngspice CPU time of each bench in the last whole run of `.ci/run` on 8 cores, one thread a run, from `make cpu`. The whole sign-off took about 13 minutes there.
+ngspice CPU time of each bench of signoff/sampler.toml in the last whole run of `.ci/run` on a clean clone with 8 cores, one thread a run, from `make cpu`. The whole of `.ci/run`, both configurations and the Tcl tests included, took about 20 minutes there. signoff/core.toml adds under a minute.
 
 | Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
 |---|---|---|---|---|
-| attenuator_ac | 3 | 0 | 0.1 | fast_hot |
+| attenuator_ac | 3 | 3 | 1.4 | tt |
 | current | 1 | 87 | 86.6 | tt |
-| decision | 6 | 60 | 10.6 | fast_hot_vcm_0.2 |
-| offset | 30 | 1023 | 44.3 | tt_sample_29 |
-| pedestal | 9 | 603 | 72.4 | fast_hot_vheld_0.2 |
-| startup | 3 | 1 | 0.2 | slow_cold |
-| sweep | 3 | 1086 | 365.8 | tt |
-| wake | 3 | 283 | 104.0 | fast_hot |
+| decision | 6 | 562 | 98.8 | tt_vcm_0.4 |
+| fast_bounce | 3 | 273 | 96.9 | tt |
+| offset | 30 | 1777 | 63.2 | tt_sample_1 |
+| pedestal | 9 | 668 | 75.4 | slow_cold_vheld_0.3 |
+| startup | 3 | 0 | 0.2 | slow_cold |
+| sweep | 3 | 1135 | 387.1 | fast_hot |
+| wake | 3 | 274 | 91.4 | slow_cold |
 
 ## Documents
 
 - doc/design_review.rst: the plan's review findings and the runs that cover them.
 - doc/design_notes.md: each design failure met, with its cause and fix.
+- doc/core_layout.png: the drawn core, written by `make layout-png` from the built GDS.

@@ -35,9 +35,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Kickback from the latch input lifts the preamp outputs by 130 to 190 mV when lat rises. It leaves the trip point between 2.6 mV below and 0.4 mV above the held value at the comparator input, against the plan's 0.5 mV for systematic offset. At ss, 1.08 V and 125 C the first decision after the operating point was wrong, and the later ones were right.
 
 - A 150 mV bounce at 500 MHz sampled on its crest was recorded 0.75 dB low at tt (fast_bounce on the previous preamp). The preamp followed held during track and was still behind when the latch fired. An NMOS between outp and outn, driven by sh, now equalizes the outputs in track and opens with the sample, so every decision integrates held minus vth from zero.
-- Equalizing alone cut the gain that the latch sees, because the outputs settle for only Dl (1.2 to 1.3 ns). The loads were doubled to 22 kohm and NMOS sinks, mirrored from a local diode fed by one more pbias unit, take half of each branch, so the common mode is unchanged and the static gain rose from 3.4 to 3.6 to between 5.7 and 6.3 (make preamp). The gain at the latch edge went from 3.59 to 4.15 at tt, 3.96 at slow_cold and 4.60 at fast_hot (make preamp-edge, schematic). The offset sigma of 30 samples went from 2.19 to 1.69 mV at tt.
+- Equalizing alone cut the gain that the latch sees, because the outputs settle for only Dl (1.2 to 1.3 ns). The loads were doubled to 22 kohm and NMOS sinks, mirrored from a local diode fed by one more pbias unit, take half of each branch, so the common mode is unchanged and the static gain rose from 3.4 to 3.6 to between 5.7 and 6.3 (make preamp). The gain at the latch edge went from 3.59 to 4.15 at tt, 3.96 at slow_cold and 4.60 at fast_hot (make preamp-edge, schematic). The offset sigma of 30 samples went from 2.19 to 1.69 mV at tt on an intermediate schematic, and reads 2.09 mV on the extracted core.
 - With the neutralization capacitors removed, held moved by 4 to 5.6 mV before the latch edge in the pedestal bench, where held sits 100 mV from tap 32. Once the equalizer opens, the outputs swing by the gain times held minus vth, and the pair's gate-drain capacitance carries that back onto held. Cross-coupled capacitors of 9.4 fF, near the gate-drain capacitance rather than the former 19 fF, cancel it and keep the pedestal within the row.
-- The latch kickback at tt fell from 25.5 to 18.0 mV on held and from 31.3 to 7.1 mV on vth as lat rises, and from -46.5 to -6.3 mV on vth as lat falls (make kickback, the same deck on the previous and present circuits). The smaller neutralization and the string's decoupling account for it. The systematic offset through the string is -0.69, -0.31 and -0.86 mV at taps 0, 32 and 63 (make systematic-offset, tt).
+- The latch kickback at tt fell from 25.5 to 18.0 mV on held and from 31.3 to 7.1 mV on vth as lat rises, and from -46.5 to -6.3 mV on vth as lat falls (make kickback, the same deck on the previous and present circuits). The smaller neutralization and the string's decoupling account for it. The systematic offset through the string was -0.69, -0.31 and -0.86 mV at taps 0, 32 and 63 on an intermediate schematic (make systematic-offset, tt). On the extracted core it is -3.57, -3.17 and -3.58 mV, see the core layout notes.
 
 ## String DAC
 
@@ -49,8 +49,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The first drawn core sent almost every net to a bundle of parallel Metal4 lines at one edge. Its extraction put 36 fF between node a and held, across the sample switch, 26 fF between held and outn and 53 fF between the preamp outputs, and the flatness read 2.2 to 2.3 dB. The floorplan now keeps a, held and vth each in one channel, with vss shields around the outp and outn pair and between held and vth. The couplings fell to 1.9 fF (a to held), 0.8 fF (held to outn) and 0.8 fF (outp to outn). Node a still carries 24 fF, most of it inside the C1 array, the gate capacitor and the switch.
 - C1's bottom plate was moved from node a to the rail, which took about 6 fF of substrate capacitance off a. Twelve units and a 3.6 um gate capacitor give 0.46 dB at worst at tt and fast_hot on the extracted core.
 - On the extracted core the pedestal read -3.6 to -4.3 mV at tt, because the wiring couples held to sh and shb unequally. The dummy NMOS was widened from 3.6 to 4.4 um in the schematic and the layout, and the pedestal now reads 0.17 to 0.79 mV at every corner and held value.
-- The gain that the latch sees fell from 4.15 on the schematic to 2.82 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
-- The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The trip point then sits 3.2 mV below held at tap 32 and tt (offset deck, nominal sample), against 0.3 mV on the schematic.
+- The gain that the latch sees fell from 4.15 on the schematic to 2.68 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
+- The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The offset deck (nominal sample, tap 32, tt) then reads -3.2 mV on the extracted core, so held must lie about 3 mV above the tap before cmp reads 1, against 0.3 mV on the schematic. The sweep still counts within one of the ideal at every corner, with tap 32 one count low.
 - The benches steer the SR latch by the flat net names of the extraction (xlat_q, xlat_qb), because a .nodeset or .ic on a hierarchical name is refused once the core is extracted. The decks therefore run on the extracted core only, and scripts/run_deck.tcl stops if the extraction is missing.
 
 ## Sequencer
