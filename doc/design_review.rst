@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. The table keeps each finding, the fix carried into the design, and the run that now covers it with its latest result. Figures are from the schematic with estimated wire loads. The runs are ``signoff run signoff/sampler.toml`` (rows), the make targets named below, and ``tclsh tests/all.tcl``.
+The plan was reviewed before any circuit existed. The table keeps each finding, the fix carried into the design, and the run that now covers it with its latest result. Figures up to R10 are from the schematic with estimated wire loads. From R11 on, each figure says whether it comes from the schematic or the extracted core. The runs are ``signoff run signoff/sampler.toml`` and ``signoff run signoff/core.toml`` (rows), the make targets named below, and ``tclsh tests/all.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The preamp gain was 3.4 to 3.8 against the planned 6, and the offset sigma at fast_hot was 2.63 mV against 3 mV.
      - serious
      - The equalized preamp with sinks, reviewed before it was built (P1 to P4 below). The gain at the latch edge is 4.15, 3.96 and 4.60 at tt, slow_cold and fast_hot (``make preamp-edge``).
-     - Offset row (30 samples at tt in CI) and ``make offset-corners``. 2.09 mV at tt on the extracted core (CI). ``make offset-corners`` has not yet been run on the extracted core, so slow_cold and fast_hot are not recorded for the final design.
+     - Offset row (30 samples at tt in CI) and ``make offset-corners``. On the extracted core 2.09 mV at tt (CI), 2.02 mV at slow_cold and 2.08 mV at fast_hot (``make offset-corners``, the fast_hot run started by hand with the same command and more cores), within the aim of 2.4 mV at every corner.
    * - R16
      - The wake bench's first expected decision was the SR latch's power-down state, so a decision taken before the bias started counted as right.
      - minor

@@ -42,7 +42,7 @@ The figures come from the last whole run of `.ci/run` on a clean clone (`signoff
 | attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.433 | 1.247 | 0.455 | pending at slow_cold, where the rail at 1.4 V reads 0.51 dB and at 1.6 V 1.25 dB (extracted core) |
 | pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 1.64 / 1.73 / 1.23 | 1.56 / 1.50 / 0.86 | 1.12 / 1.76 / 1.44 | met (extracted core) |
 | decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 2.30 / 2.30 | 3.64 / 3.65 | 1.77 / 1.74 | pending, missed on the extracted core (0.77, 1.14 and 0.65 ns on the schematic) |
-| offset_sigma, 30 samples | at most 3 mV | 2.09 | | | met (extracted core) |
+| offset_sigma, 30 samples | at most 3 mV | 2.09 | 2.02 | 2.08 | met (extracted core); slow_cold and fast_hot from make offset-corners, outside CI |
 | wake_time | at most 500 ns | 73.2 | 54.9 | 53.3 | met (extracted core) |
 | bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
 | active_current | at most 300 uA | 134.8 | | | met (extracted core) |
