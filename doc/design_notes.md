@@ -51,6 +51,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - On the extracted core the pedestal read -3.6 to -4.3 mV at tt, because the wiring couples held to sh and shb unequally. The dummy NMOS was widened from 3.6 to 4.4 um in the schematic and the layout, and the pedestal now reads 0.17 to 0.79 mV at every corner and held value.
 - The gain that the latch sees fell from 4.15 on the schematic to 2.68 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
 - The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The offset deck (nominal sample, tap 32, tt) then reads -3.2 mV on the extracted core, so held must lie about 3 mV above the tap before cmp reads 1, against 0.3 mV on the schematic. The sweep still counts within one of the ideal at every corner, with tap 32 one count low.
+- The decision time on the extracted core reads 2.30, 3.65 and 1.74 ns at tt, slow_cold and fast_hot against 0.77, 1.14 and 0.65 ns on the schematic, and misses the 2 ns row. The latch's outa and outb carry about 42 fF each of wiring and coupling, 15 fF of it between the two, and pside and nside about 30 fF each, so regeneration is slow. The fix is a more compact latch with short regenerating nodes. It has not been attempted yet, and the row is open.
+- The fast bounce on the extracted core reads 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot. slow_cold misses for the switch reason given under the attenuator, and the row is open.
 - The benches steer the SR latch by the flat net names of the extraction (xlat_q, xlat_qb), because a .nodeset or .ic on a hierarchical name is refused once the core is extracted. The decks therefore run on the extracted core only, and scripts/run_deck.tcl stops if the extraction is missing.
 
 ## Sequencer
