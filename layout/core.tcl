@@ -27,17 +27,17 @@ set pre_pair {w 6 l 0.35 nf 2}    ;# one unit, two units per side
 set pre_sink {w 8 l 4 nf 1}       ;# one unit, two units per device
 set pre_equalizer {w 1 l 0.13 nf 1}  ;# one half
 set lat_pair {w 4 l 0.3 nf 1}     ;# one unit, two units per side
-set lat_clock_p {w 3 l 0.13 nf 1}
-set lat_clock_n {w 1.5 l 0.13 nf 1}
-set lat_tail {w 4 l 0.13 nf 1}
-set lat_cross_p {w 3 l 0.2 nf 1}
-set lat_cross_n {w 4 l 0.5 nf 1}
+set lat_clock_p {w 4.5 l 0.13 nf 2}
+set lat_clock_n {w 2.25 l 0.13 nf 2}
+set lat_tail {w 6 l 0.13 nf 2}
+set lat_cross_p {w 3 l 0.2 nf 2}
+set lat_cross_n {w 4 l 0.5 nf 2}
 set lat_reset {w 0.5 l 0.13 nf 1}
-set lat_inv_p {w 1 l 0.13 nf 1}
-set lat_inv_n {w 0.5 l 0.13 nf 1}
-set lat_nand {w 1 l 0.13 nf 1}
-set lat_buf_p {w 2 l 0.13 nf 1}
-set lat_buf_n {w 1 l 0.13 nf 1}
+set lat_inv_p {w 3 l 0.13 nf 1}
+set lat_inv_n {w 1.5 l 0.13 nf 1}
+set lat_nand {w 3 l 0.13 nf 1}
+set lat_buf_p {w 3 l 0.13 nf 2}
+set lat_buf_n {w 3 l 0.13 nf 1}
 
 # RULES
 set half 0.145                    ;# via pads and wires are 0.29 um wide
@@ -48,7 +48,6 @@ set nmos_gap 0.8
 set pmos_gap 2.0
 set resistor_gap 0.6
 set front_gap 10.6
-set latch_gap 38
 set pair_gap 8
 set ports {rail vth sh shb lat pbias cmp vddq vss}
 
@@ -415,30 +414,77 @@ foreach {name drain} {
     set gap 0
 }
 
-# LATCH PMOS
+# LATCH
+# The whole latch sits at the end of this row, PMOS then NMOS then the PMOS
+# of the NAND latch and buffer, so all its nets leave into one channel and
+# outa and outb run only from the cross-coupled PMOS to the cross-coupled
+# NMOS. With the NMOS in the row above and to the right, the tracks ran about
+# 47 um and outa and outb carried 42 fF each, which tripled the decision time.
+# It starts right of the preamp sinks in the row above, whose drops would
+# meet its own in the channel.
+lappend row [element 10.5 [mos sg13_lv_pmos $lat_tail vddq xlat_tail xlat_latb vddq n] xtail]
+# The pair has its own well on the tail.
 set gap $pmos_gap
 foreach {name drain gate} {
     dummy1 xlat_tail xlat_tail xin1a xlat_pside outp xin2a xlat_nside outn
     xin2b xlat_nside outn xin1b xlat_pside outp dummy2 xlat_tail xlat_tail
 } {
-    lappend row [element $gap [mos sg13_lv_pmos $lat_pair $drain xlat_tail $gate xlat_tail n] xlat_$name]
+    lappend row [element $gap [mos sg13_lv_pmos $lat_pair $drain xlat_tail $gate xlat_tail n short] xlat_$name]
     set gap 0
+}
+# On two fingers the drain takes the middle strip, which halves its junction
+# and the strips' coupling on the switching node.
+proc strip_nets {size drain source} {
+    if {[dict get $size nf] == 2} {
+        return [list $source $drain]
+    }
+    return [list $drain $source]
+}
+# The pair and the cross-coupled devices keep their strips to Metal1, which
+# took a third off the coupling between outa, pside and vss inside them.
+proc strips {name} {
+    return [expr {[string match xcross* $name] ? "short" : "full"}]
 }
 set gap $pmos_gap
 foreach {name size drain gate source} {
-    xclkp lat_clock_p xlat_latb lat vddq
-    xtail lat_tail xlat_tail xlat_latb vddq
     xcrossp1 lat_cross_p xlat_outa xlat_outb xlat_pside
     xcrossp2 lat_cross_p xlat_outb xlat_outa xlat_nside
     xinvap lat_inv_p xlat_seta xlat_outa vddq
     xinvbp lat_inv_p xlat_setb xlat_outb vddq
+    xclkp lat_clock_p xlat_latb lat vddq
+} {
+    lappend row [element $gap [mos sg13_lv_pmos [set $size] {*}[strip_nets [set $size] $drain $source] $gate vddq n [strips $name]] $name]
+    set gap 0
+}
+set gap $pmos_gap
+foreach {name size drain gate source} {
+    xclkn lat_clock_n xlat_latb lat vss
+    xreseto1 lat_reset xlat_outa xlat_latb vss
+    xcrossn1 lat_cross_n xlat_outa xlat_outb vss
+    xcrossn2 lat_cross_n xlat_outb xlat_outa vss
+    xreseto2 lat_reset xlat_outb xlat_latb vss
+    xresetp1 lat_reset xlat_pside xlat_latb vss
+    xresetp2 lat_reset xlat_nside xlat_latb vss
+    xinvan lat_inv_n xlat_seta xlat_outa vss
+    xinvbn lat_inv_n xlat_setb xlat_outb vss
+    xnandqn1 lat_nand xlat_q xlat_setb xlat_stackq
+    xnandqn2 lat_nand xlat_stackq xlat_qb vss
+    xnandbn1 lat_nand xlat_qb xlat_seta xlat_stackb
+    xnandbn2 lat_nand xlat_stackb xlat_q vss
+    xbufn lat_buf_n cmp xlat_qb vss
+} {
+    lappend row [element $gap [mos sg13_lv_nmos [set $size] {*}[strip_nets [set $size] $drain $source] $gate vss n [strips $name]] $name]
+    set gap $nmos_gap
+}
+set gap $pmos_gap
+foreach {name size drain gate source} {
     xnandqp1 lat_nand xlat_q xlat_setb vddq
     xnandqp2 lat_nand xlat_q xlat_qb vddq
     xnandbp1 lat_nand xlat_qb xlat_seta vddq
     xnandbp2 lat_nand xlat_qb xlat_q vddq
     xbufp lat_buf_p cmp xlat_qb vddq
 } {
-    lappend row [element $gap [mos sg13_lv_pmos [set $size] $drain $source $gate vddq n] $name]
+    lappend row [element $gap [mos sg13_lv_pmos [set $size] {*}[strip_nets [set $size] $drain $source] $gate vddq n] $name]
     set gap 0
 }
 lappend rows [list n center $row]
@@ -471,27 +517,6 @@ foreach {name drain} $sinks {
     }
 }
 
-# LATCH NMOS
-set gap $latch_gap
-foreach {name size drain gate source} {
-    xclkn lat_clock_n xlat_latb lat vss
-    xresetp1 lat_reset xlat_pside xlat_latb vss
-    xresetp2 lat_reset xlat_nside xlat_latb vss
-    xreseto1 lat_reset xlat_outa xlat_latb vss
-    xcrossn1 lat_cross_n xlat_outa xlat_outb vss
-    xcrossn2 lat_cross_n xlat_outb xlat_outa vss
-    xreseto2 lat_reset xlat_outb xlat_latb vss
-    xinvan lat_inv_n xlat_seta xlat_outa vss
-    xinvbn lat_inv_n xlat_setb xlat_outb vss
-    xnandqn1 lat_nand xlat_q xlat_setb xlat_stackq
-    xnandqn2 lat_nand xlat_stackq xlat_qb vss
-    xnandbn1 lat_nand xlat_qb xlat_seta xlat_stackb
-    xnandbn2 lat_nand xlat_stackb xlat_q vss
-    xbufn lat_buf_n cmp xlat_qb vss
-} {
-    lappend row [element $gap [mos sg13_lv_nmos [set $size] $drain $source $gate vss s] $name]
-    set gap $nmos_gap
-}
 lappend rows [list s bottom $row]
 
 # TRACK ORDER
@@ -503,10 +528,18 @@ lappend rows [list s bottom $row]
 set channel_order(1) {xatt_top1 xatt_top2 vss rail shield a}
 set channel_order(2) {sh shb vddq vss held shield vth}
 set channel_order(3) {
-    pbias vddq xpre_tail xlat_tail shield outp shield outn shield
-    sh vss xlat_stackb xlat_stackq xpre_load1 xpre_load2
-    xpre_nbias xlat_latb shield xlat_pside xlat_outa xlat_outb xlat_nside shield xlat_q xlat_qb xlat_seta xlat_setb cmp lat
+    shield xlat_outa xlat_pside xlat_nside xlat_outb shield vddq xlat_latb xlat_tail
+    xlat_seta xlat_setb xlat_q xlat_qb xlat_stackq xlat_stackb cmp lat
+    pbias xpre_tail shield outp shield outn shield sh vss xpre_load1 xpre_load2 xpre_nbias
 }
+
+# BALANCE
+# The latch's tracks cannot be placed in mirror image in one channel: drops
+# to the upper tracks cross the lower ones, so nside and outb carried more
+# wiring than pside and outa, and the comparator tripped about 7 mV low.
+# These tracks run on past their last drop by the lengths below (um), chosen
+# on the extracted core to even out the two sides.
+array set balance {xlat_pside 8 xlat_outa 16}
 
 # CHANNELS
 # Channel k lies below row k. Each channel lists its nets from the bottom
@@ -647,6 +680,14 @@ set checked {}
 foreach drop $drops {
     lassign $drop net layer x y channel
     set ty $track_y($channel,$net)
+    # A vss drop lands on the nearest vss line of its channel, track or shield.
+    if {$net eq "vss"} {
+        foreach line $shield_y($channel) {
+            if {abs($line - $y) < abs($ty - $y)} {
+                set ty $line
+            }
+        }
+    }
     # Pads between two vias are drawn long enough for the minimum area.
     switch $layer {
         m1 {
@@ -705,6 +746,9 @@ foreach key [array names track_x] {
         square via3 $spine_x($net) $track_y($key) 0.29
     }
     set ty $track_y($key)
+    if {[info exists balance($net)]} {
+        lappend xs [expr {[tcl::mathfunc::max {*}$xs] + $balance($net)}]
+    }
     set track_low($key) [tcl::mathfunc::min {*}$xs]
     rect metal3 [expr {$track_low($key) - $half}] [expr {$ty - $half}] \
         [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$ty + $half}]
