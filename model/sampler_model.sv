@@ -1,24 +1,4 @@
-// Real-number model of the sampler's analog path: attenuator, sample-and-hold,
-// comparator against the string, and the wake-up after power-down.
-//
-// Every parameter comes from a file that the model bench writes from block runs
-// of the transistors at one corner. A parameter missing from the file stops the
-// model: none has a built-in value.
-//
-// The equations, for a falling clk edge at t:
-//   a       = gain * rail(t + sample_delay)                  attenuator, DC gain
-//   held    = a + pedestal(a)                                S/H, pedestal by held value
-//   vth     = reflo + k (refhi - reflo) / 64                 tap k of the string
-//   cmp     = held + offset + noise - vth > 0                at t + lat_delay + decision
-// pedestal() is the parabola through the pedestals measured at held values of
-// 0.2, 0.3 and 0.4 V. offset is the trip point minus held, measured through the
-// string. noise is Gaussian with the rms estimated from .noise and kT/C, drawn
-// from a fixed seed. A decision is unknown (x) while pd is high, before wake_ns
-// has passed since pd fell, and while the tap lines are not one-hot.
-//
-// Not modelled: the attenuator's frequency response (flat within the flatness
-// row), the memory of the previous sample on the hold capacitor, kickback, and
-// the supplies, which are taken as quiet.
+// Real-number model of the analog path, with its parameters from block runs of the transistors.
 
 `timescale 1ns / 1ps
 
@@ -80,9 +60,17 @@ module sampler_model #(
             $fatal(1, "sampler_model: parameters out of range in %s", PARAMS);
     endtask
 
+    // Every parameter must be in the file, so none falls back to a constant.
     initial read_params();
 
     // EQUATIONS
+    // For a falling clk edge at t, with tap k selected:
+    //   a    = gain * rail(t + sample_delay)
+    //   held = a + pedestal(held)
+    //   vth  = reflo + k (refhi - reflo) / 64
+    //   cmp  = held + offset + noise - vth > 0, at t + lat_delay + decision
+    // Not modelled: the attenuator's frequency response, the previous sample
+    // left on the hold capacitor, kickback and supply noise.
 
     // Parabola through the three measured pedestals, as a function of held.
     function automatic real pedestal(input real v);
