@@ -185,6 +185,8 @@ xdut rail reflo refhi clk pd
 .nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
+* The row's overdrive. The datasheet's plot script replaces this line.
+set overdrive = 5e-3
 save v(cmp) v(xdut.lat) v(vddq) v(rail_src) v(xdut.xcore.held) v(xdut.pbias)
 set fail = 0
 
@@ -264,11 +266,11 @@ foreach stage 0 1
 end
 
 * TOGGLE
-* Cycles 0 and 1 settle. Even cycles put vth 5 mV below the trip point, so
-* cmp must be high, and odd cycles 5 mV above it.
+* Cycles 0 and 1 settle. Even cycles put vth the overdrive below the trip
+* point, so cmp must be high, and odd cycles the overdrive above it.
 alterparam sbase=$trip
 alterparam sstep=0
-alterparam tamp=5e-3
+alterparam tamp=$overdrive
 reset
 tran 20p 200n
 rusage time

@@ -27,15 +27,15 @@ set pre_pair {w 6 l 0.35 nf 2}    ;# one unit, two units per side
 set pre_sink {w 8 l 4 nf 1}       ;# one unit, two units per device
 set pre_equalizer {w 1 l 0.13 nf 1}  ;# one half
 set lat_pair {w 4 l 0.3 nf 1}     ;# one unit, two units per side
-set lat_clock_p {w 4.5 l 0.13 nf 2}
-set lat_clock_n {w 2.25 l 0.13 nf 2}
-set lat_tail {w 6 l 0.13 nf 2}
+set lat_clock_p {w 6 l 0.13 nf 2}
+set lat_clock_n {w 3 l 0.13 nf 2}
+set lat_tail {w 8 l 0.13 nf 2}
 set lat_cross_p {w 3 l 0.2 nf 2}
 set lat_cross_n {w 4 l 0.5 nf 2}
 set lat_reset {w 0.5 l 0.13 nf 1}
-set lat_inv_p {w 3 l 0.13 nf 1}
-set lat_inv_n {w 1.5 l 0.13 nf 1}
-set lat_nand {w 3 l 0.13 nf 1}
+set lat_inv_p {w 6 l 0.13 nf 1}
+set lat_inv_n {w 3 l 0.13 nf 1}
+set lat_nand {w 6 l 0.13 nf 1}
 set lat_buf_p {w 3 l 0.13 nf 2}
 set lat_buf_n {w 3 l 0.13 nf 1}
 

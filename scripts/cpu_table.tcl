@@ -29,6 +29,13 @@ proc bench_table {folder} {
     set rows {}
     foreach bench [lsort [glob -nocomplain -types d -directory $folder *]] {
         set logs [glob -nocomplain -directory $bench */run.log]
+        # A command bench leaves command.log, and its ngspice runs, if any,
+        # are its own, so it is listed without a time.
+        set commands [glob -nocomplain -directory $bench */command.log]
+        if {[llength $logs] == 0 && [llength $commands] > 0} {
+            lappend rows [list [file tail $bench] [llength $commands] {} {} {}]
+            continue
+        }
         if {[llength $logs] == 0} {
             error "[file tail $bench] has no runs"
         }
@@ -61,6 +68,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "|---|---|---|---|---|"
     foreach row $rows {
         lassign $row bench runs total longest where
+        if {$total eq ""} {
+            puts [format "| %s | %d | command bench, not timed here | | |" $bench $runs]
+            continue
+        }
         puts [format "| %s | %d | %.0f | %.1f | %s |" $bench $runs $total $longest $where]
     }
 }

@@ -29,6 +29,10 @@ test cpu-no-runs "a bench without runs fails" -body {
     bench_table [file join $cases empty]
 } -returnCodes error -match glob -result {alpha has no runs}
 
+test cpu-command "a command bench is listed without a time" -body {
+    bench_table [file join $cases command]
+} -result {{flow 1 {} {} {}}}
+
 test cpu-no-folder "a missing folder fails" -body {
     bench_table [file join $cases nowhere]
 } -returnCodes error -match glob -result {no folder *}

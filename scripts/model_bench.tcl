@@ -1,0 +1,286 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_measure.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# SETTINGS
+set jobs 3
+set taps {8 32 56}
+set model_step 0.5e-3           ;# rail staircase on the model, V
+set model_span 40e-3            ;# either side of the transistors' point
+set model_decisions 200
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP PDK_ROOT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+    if {![file readable $path]} {
+        fail "no readable $path"
+    }
+}
+
+# BLOCK RUNS
+# Each run is a name, a deck and the parameters that the deck takes from its
+# row or its search. The attenuator runs first, because the other decks place
+# their rail or string around the held value that its gain gives.
+proc block_runs {gain resistance} {
+    global taps
+    set runs {}
+    foreach tap $taps {
+        set vtap [expr {0.2 + $tap * 0.2 / 64.0}]
+        lappend runs [list path_$tap benches/model_path.sp [list tap $tap vcenter [expr {$vtap / $gain}]]]
+    }
+    foreach held {0.2 0.3 0.4} {
+        lappend runs [list pedestal_$held benches/pedestal.sp [list vheld $held]]
+    }
+    # The decision bench puts the rail at four times vcm and, by default, tap 32
+    # at vcm. The string is moved to where held will sit.
+    set held [expr {$gain * 1.2 * $resistance / ($resistance + 10.0)}]
+    lappend runs [list decision benches/decision.sp [list vcm 0.3 tap 32 vbase [expr {$held - 0.1}]]]
+    lappend runs [list wake benches/wake.sp [list vmid [expr {0.3 / $gain}]]]
+    lappend runs {clock benches/model_clock.sp {}}
+    lappend runs {noise benches/model_noise.sp {}}
+    return $runs
+}
+
+# Writes the run's deck: the bench's title, the corner's header and cells, the
+# parameters, and the rest of the bench. A parameter that the bench sets itself
+# is replaced in place, as the last .param of a name would win.
+proc compose {name deck params} {
+    global root folder env
+    set run [file join $folder $name]
+    file delete -force $run
+    file mkdir $run
+    set channel [open [file join $root $deck] r]
+    set body [split [read $channel] "\n"]
+    close $channel
+
+    set given $params
+    set lines {}
+    foreach line [lrange $body 1 end] {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=\s*(\{[^{}]*\}|\S+)\s*$} $line -> key] && [dict exists $given $key]} {
+            set line ".param $key=[dict get $given $key]"
+            dict unset given $key
+        } elseif {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        lappend lines $line
+    }
+
+    set channel [open [file join $run run.sp] w]
+    puts $channel "[lindex $body 0] at $env(SIGNOFF_CORNER)"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    dict for {key value} $given {
+        puts $channel ".param $key=$value"
+    }
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $run .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $kit $model.osdi]"
+    }
+    close $channel
+    return $run
+}
+
+# At most $jobs ngspice runs at a time, each on one thread.
+proc start_next {} {
+    global queue running folder
+    if {[llength $queue] == 0} {
+        return
+    }
+    set queue [lassign $queue entry]
+    lassign $entry name deck params
+    set run [compose $name $deck $params]
+    set command [list sh -c "cd '$run' && exec ngspice -b run.sp > run.log 2>&1"]
+    set channel [open "|$command" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish $name $channel]
+    dict set running $name [clock seconds]
+    puts stderr "model: $name started"
+}
+
+proc finish {name channel} {
+    global running status started
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    set seconds [expr {[clock seconds] - [dict get $running $name]}]
+    dict unset running $name
+    dict set status $name $code
+    puts stderr "model: $name done in $seconds s[expr {$code ? ", ngspice failed" : ""}]"
+    start_next
+    if {[dict size $running] == 0} {
+        set ::all_done 1
+    }
+}
+
+proc run_all {runs} {
+    global queue running status jobs figures folder corner
+    set queue $runs
+    set running [dict create]
+    set status [dict create]
+    for {set k 0} {$k < $jobs} {incr k} {
+        start_next
+    }
+    vwait ::all_done
+
+    set failures {}
+    foreach entry $runs {
+        set name [lindex $entry 0]
+        set log [file join $folder $name run.log]
+        if {[dict get $status $name]} {
+            lappend failures "$name: ngspice failed, see $log"
+            continue
+        }
+        if {[catch {model::read_log_file $log} result]} {
+            lappend failures "$name: $result"
+            continue
+        }
+        dict set figures $name $result
+    }
+    if {[llength $failures]} {
+        fail "block runs failed at $corner:\n  [join $failures "\n  "]"
+    }
+}
+
+proc from {run name} {
+    global figures
+    return [model::figure [dict get $figures $run] $name $run]
+}
+
+set started [clock seconds]
+set figures [dict create]
+run_all {{gain benches/model_gain.sp {}}}
+if {[catch {
+    set gain [from gain attenuator_gain]
+    set resistance [from gain rail_resistance_ohm]
+} message]} {
+    fail "attenuator at $corner: $message"
+}
+set runs [block_runs $gain $resistance]
+foreach entry $runs {
+    if {[lindex $entry 0] eq "decision"} {
+        set decision_params [lindex $entry 2]
+    }
+}
+run_all $runs
+
+# PARAMETERS
+if {[catch {
+    set params [dict create]
+    dict set params gain $gain
+
+    # The pedestal bench drives the rail with four times the held value through
+    # 10 ohm, into the attenuator's own resistance.
+    foreach held {0.2 0.3 0.4} key {low mid high} {
+        set node_a [expr {[dict get $params gain] * 4.0 * $held * $resistance / ($resistance + 10.0)}]
+        dict set params pedestal_${key}_mv [model::pedestal_mv [dict get $figures pedestal_$held] $node_a pedestal_$held]
+    }
+    # The bench prints the trip point as vcm plus its search's shift, and the
+    # string was moved from vcm to the expected held value.
+    set trip_mv [expr {[from decision trip_mv] + ([dict get $decision_params vbase] + 0.1 - 0.3) * 1e3}]
+    dict set params offset_mv [expr {$trip_mv - [from decision held_mv]}]
+    dict set params decision_ns [from decision decision_ns]
+    dict set params sample_delay_ns [from clock sample_delay_ns]
+    dict set params lat_delay_ns [from clock lat_delay_ns]
+    dict set params wake_ns [from wake wake_ns]
+
+    # Noise, an estimate from .noise at DC: the white floors of the preamp and
+    # the latch, input-referred, over the equivalent bandwidth of the window from
+    # the sample to the latch edge with the preamp's own pole, plus kT/C of the
+    # hold capacitor. The floors are read from 1 MHz, because below that the
+    # held node's switch noise in the noise deck stands in for kT/C, so flicker
+    # noise is left out. The latch sits at its DC balance point, where its pair
+    # runs with little drain voltage, which overstates its noise.
+    set window [expr {([dict get $params lat_delay_ns] - [dict get $params sample_delay_ns]) * 1e-9}]
+    set tau [expr {1.0 / (2.0 * acos(-1.0) * [from noise preamp_corner_hz])}]
+    set bandwidth [model::window_bandwidth $window $tau]
+    set preamp_floor [model::noise_floor [file join $folder noise noise_preamp.txt] 1e6 $bandwidth]
+    set latch_floor [model::noise_floor [file join $folder noise noise_latch.txt] 1e6 $bandwidth]
+    dict set params noise_mv [model::noise_mv $preamp_floor $latch_floor [from noise preamp_gain] \
+        $window $tau $env(SIGNOFF_TEMP)]
+
+    set params_file [file join $folder sampler_model.params]
+    model::write_params $params_file $params
+    set params [model::read_params $params_file]
+} message]} {
+    fail "parameters at $corner: $message"
+}
+
+# TRANSISTORS' 50 PERCENT POINTS
+set transistors [dict create]
+foreach tap $taps {
+    if {[catch {
+        from path_$tap trip_offset_mv
+        lassign [model::transistor_staircase [dict get $figures path_$tap] path_$tap] levels fractions
+        dict set transistors $tap [model::point50 $levels $fractions]
+    } message]} {
+        fail "transistor staircase at tap $tap, $corner: $message"
+    }
+}
+
+# MODEL'S 50 PERCENT POINTS
+set vvp [file join $folder model_path.vvp]
+if {[catch {
+    exec iverilog -g2012 -o $vvp -s model_path_tb \
+        [file join $root model sampler_model.sv] [file join $root benches model_path_tb.sv] 2>@1
+} message]} {
+    fail "model bench does not compile: $message"
+}
+set model [dict create]
+set levels [expr {int(round(2.0 * $model_span / $model_step)) + 1}]
+foreach tap $taps {
+    set start [expr {[dict get $transistors $tap] - $model_span}]
+    set log [file join $folder model_tap$tap.log]
+    if {[catch {
+        exec sh -c "cd '$folder' && exec vvp -n model_path.vvp +tap=$tap +start=$start +step=$model_step +levels=$levels +decisions=$model_decisions > model_tap$tap.log 2>&1"
+    } message]} {
+        fail "model run at tap $tap failed, see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[catch {
+        lassign [model::model_staircase $text $log] model_levels fractions
+        if {[llength $model_levels] != $levels} {
+            error "[llength $model_levels] levels where $levels were due"
+        }
+        dict set model $tap [model::point50 $model_levels $fractions]
+    } message]} {
+        fail "model staircase at tap $tap, $corner: $message"
+    }
+}
+lassign [model::worst_error_mv $model $transistors] v50_error worst_tap
+
+# FIGURES
+foreach name $model::names {
+    puts [format "%s = %.6g" $name [dict get $params $name]]
+}
+puts [format "attenuator_gain = %.6g" [dict get $params gain]]
+puts [format "noise_preamp_nv = %.4g" [expr {$preamp_floor * 1e9}]]
+puts [format "noise_latch_nv = %.4g" [expr {$latch_floor * 1e9}]]
+puts [format "noise_bandwidth_mhz = %.4g" [expr {$bandwidth * 1e-6}]]
+foreach tap $taps {
+    puts [format "v50_transistors_tap%d = %.6f" $tap [dict get $transistors $tap]]
+    puts [format "v50_model_tap%d = %.6f" $tap [dict get $model $tap]]
+}
+puts [format "v50_worst_tap = %d" $worst_tap]
+puts [format "v50_error_mv = %.4f" $v50_error]
+puts stderr "model: $corner done in [expr {[clock seconds] - $started}] s"

@@ -1,0 +1,3 @@
+module fatal_tb;
+    initial $fatal(1, "stopped on purpose");
+endmodule
