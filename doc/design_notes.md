@@ -69,4 +69,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Crossings
 
-Each block's shortest bench was also run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot). The attenuator and S/H stayed within both rows everywhere (flatness at most 0.46 dB before the neutralization, pedestal -0.8 to +1.4 mV). The bias started at every crossing (8.1 to 15.5 uA). The clock generator kept Dl between 0.8 and 2.0 ns and Dt between 1.4 and 3.4 ns, with sh falling in 33 to 74 ps. At ss, 1.08 V and 125 C the comparator's first decision after the operating point was wrong, as noted above, and every later decision was right. The string DAC was not run at the crossings.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted core with the one-row latch and its output stage at 3 um (make crossings).
+
+| Bench | Figure | slow_hot | fast_hot_lv | fast_cold | sf | fs | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|---|
+| attenuator_ac | flatness_db | 0.559 | 0.497 | 0.365 | 0.421 | 0.454 | 0.750 | 0.380 |
+| attenuator_ac | zin_min_ohm | 1120 | 1181 | 1174 | 1141 | 1147 | 1187 | 1106 |
+| pedestal vheld=0.2 | pedestal_mv | 0.51 | 0.29 | 1.28 | 0.95 | 1.00 | 0.45 | 1.22 |
+| pedestal vheld=0.4 | pedestal_mv | 0.48 | 0.21 | 1.19 | 0.61 | 0.51 | 0.37 | 0.58 |
+| decision vcm=0.2 | decision_ns | 2.034 | 1.389 | 0.792 | 1.203 | 1.257 | 1.842 | 1.013 |
+| startup | bias_ua | 11.5 | 15.5 | 9.9 | 10.4 | 10.3 | 8.1 | 13.6 |
+| wake | wake_ns | 74.1 | 72.9 | 71.6 | 72.3 | 72.4 | 73.1 | 72.2 |
+| string | settle_error_mv | 0.43 | 0.09 | 0.04 | 0.11 | 0.09 | 0.37 | 0.10 |
+| string | tap_error_mv | 0.002 | 0.001 | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 |
+
+- The decision took 2.03 ns at ss, 1.08 V and 125 C, over the 2 ns row. The SR latch's inverters and NAND gates were doubled to 6 um and the tail and clock inverter widened by a third, and the same deck at that crossing then read 1.80 ns (scripts/run_deck.tcl slow_hot benches/decision.sp vcm=0.2).
+- The flatness misses at ss, 1.08 V and 125 C (0.56 dB) and at ss with bcs passives (0.75 dB), for the switch resistance that sets it at slow_cold. These stay with the flatness row in signoff/pending.
+- The bias started, the pedestal held and the string settled at every crossing.
