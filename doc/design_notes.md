@@ -24,6 +24,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - a 16 um switch with the dummy at 7.2 um and at 6 um: flatness within 0.35 dB at every level, but pedestal +0.4 to +5.1 mV and -9.4 to -0.5 mV, so no dummy width brings every corner and held value within 2 mV;
   - a 12 um switch with a 5.1 um dummy: flatness 0.44 dB at 1.6 V and slow_cold, pedestal -2.8 to +1.7 mV.
   Capacitors from the rail to the joints of the top leg, and a C1 of MIM only, did not reduce the spread between rail levels. A longer switch has a lower threshold but a larger product of channel charge and resistance, so the length stays at 0.13 um. The row stays open at slow_cold with the rail at 1.6 V. A bootstrapped switch is the next step. A trial outside the project, with the switch gate held at node a plus 0.85 VDDQ, kept a 4 um switch within 0.5 dB over the whole rail range at every corner, and a transistor bootstrap with a 3 um switch and a 2 um dummy gave a pedestal of -1.3 to +1.9 mV. Its AC operating point cannot hold the bootstrap capacitor's charge, so the flatness bench must become a transient one first, and the change needs its own review.
+- A bootstrapped switch was then tried as a fourth attempt. Cb of 150 fF charges to vddq in hold and lifts the gate of a 4 um switch to a plus about 0.8 vddq in track, with a cascoded pull-down on shb and the PMOS wells on the top plate. Because the AC operating point leaves Cb empty, the flatness was measured by a transient with seven 2 mV tones from 10 to 500 MHz on the rail after one hold phase, against the DC gain from two operating points. The same transient on the present core reads 1.31 dB at slow_cold and 1.6 V, against 1.25 dB from the AC bench.
+  - Added as a schematic to the extracted core, it met the flatness with the gate capacitor at 4 um (0.41 dB at worst) and the pedestal with a 4 um dummy (-1.69 to +1.59 mV).
+  - Drawn and extracted, the gate carried 25 fF of wiring, and slow_cold at 1.6 V rose to 0.75 dB at 500 MHz with C1 re-trimmed. A 300 fF Cb brought it to 0.40 dB, and 300 fF with an 8 um switch to 0.19 dB.
+  - The drawn version missed the pedestal by far: -5 to -10 mV with the 4 um switch, and -13 to -31 mV with a 6 um switch and 300 fF. The gate's swing is a plus 0.8 vddq, so it couples onto held (0.8 fF in the drawing) by an amount that follows held, and the dummy's channel charge falls as held rises while the bootstrapped switch's stays constant. The pedestal then spreads by 6.7 mV between held values of 0.2 and 0.4 V at fast_hot, which no dummy width brings within 2 mV.
+  The drawn attempt was taken back out. A bootstrapped switch needs a dummy whose charge follows held in the same way, for example a dummy driven from a second bootstrapped phase, and the row stays open until then.
 - The same switch limits the fast bounce. Held lags the rail most near the crest, where the switch resistance is highest, and at slow_cold the recorded crest stays 0.63 dB below the DC one after the fixes below. The fast_bounce row is open there for the same reason as the flatness row.
 
 ## Preamplifier and latch
