@@ -237,7 +237,9 @@ foreach stage 0 1
       if rail_level lt 0
         set fail = 1
       end
-      echo "fine_rail_$&k = $&rail_level"
+      * print keeps the digits of numdgt, which echo drops
+      let fine_rail_$&k = rail_level
+      print fine_rail_$&k
       echo "fine_cmp_$&k = $&high"
     end
     let k = k + 1

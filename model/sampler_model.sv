@@ -66,13 +66,15 @@ module sampler_model #(
     // EQUATIONS
     // For a falling clk edge at t, with tap k selected:
     //   a    = gain * rail(t + sample_delay)
-    //   held = a + pedestal(held)
+    //   held = a + pedestal(a)
     //   vth  = reflo + k (refhi - reflo) / 64
     //   cmp  = held + offset + noise - vth > 0, at t + lat_delay + decision
     // Not modelled: the attenuator's frequency response, the previous sample
     // left on the hold capacitor, kickback and supply noise.
 
-    // Parabola through the three measured pedestals, as a function of held.
+    // Parabola through the pedestals at held 0.2, 0.3 and 0.4 V. Each is held
+    // after the sample minus gain times the rail, so it also carries what the
+    // latch's reset edge leaves on held in track.
     function automatic real pedestal(input real v);
         real x;
         x = (v - 0.3) / 0.1;
