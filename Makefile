@@ -4,7 +4,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl netlists layout extract layout-png sweep test tcltest signoff cpu margin preamp settling pedestal-edges \
-	crossings offset-corners systematic-offset preamp-edge kickback clean
+	crossings offset-corners systematic-offset preamp-edge kickback distribution plots clean
 
 all: rtl netlists
 
@@ -92,6 +92,16 @@ systematic-offset: extract
 		grep -q "offset_mv = " build/decks/offset_tap$$tap.txt || exit 1; \
 		echo "tap $$tap: $$(grep 'offset_mv = ' build/decks/offset_tap$$tap.txt)"; \
 	done
+
+# Full 64-tap sweep on the model, with the parameters of the last sign-off run at tt
+MODEL_PARAMS ?= build/signoff/sampler/spec/model/tt/sampler_model.params
+
+distribution:
+	tclsh scripts/distribution.tcl $(MODEL_PARAMS) doc/distribution.png
+
+# The datasheet's curves from runs of the extracted core
+plots: extract
+	tclsh scripts/plots.tcl 3
 
 clean:
 	rm -rf build

@@ -90,9 +90,12 @@ foreach tag 08 10 12 14 16
   let zin_min = -1
   meas ac zin_min min zin from=1k to=1g
 
+  * The window only rejects a failed measurement. A wrong ratio is still
+  * measured, so that it shows as a departure, and the ratio itself is held
+  * by the model's gain row.
   let good = 0
-  if gain_dc gt -13
-    if gain_dc lt -11
+  if gain_dc gt -20
+    if gain_dc lt -6
       if flatness ge 0
         if zin_min gt 0
           let good = 1

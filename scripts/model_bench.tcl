@@ -114,7 +114,7 @@ proc start_next {} {
 }
 
 proc finish {name channel} {
-    global running status started
+    global running status
     read $channel
     if {![eof $channel]} {
         return

@@ -35,7 +35,8 @@ op
 ac dec 20 1e6 2e9
 let gain_db = vdb(xcore.a) - vdb(rail)
 wrdata response.txt gain_db
-echo \"points = \$&length(gain_db)\"
+let points = length(gain_db)
+echo \"points = \$&points\"
 .endc
 .end
 "
