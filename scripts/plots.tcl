@@ -1,17 +1,16 @@
 #!/usr/bin/env tclsh
-# Writes the datasheet's plots from runs of the extracted core: tclsh scripts/plots.tcl ?JOBS?
+# Writes the datasheet's plots from runs of the extracted core: tclsh scripts/plots.tcl ?JOBS? ?replot?
 
 set corners {tt slow_cold fast_hot}
 set held_values {0.2 0.25 0.3 0.35 0.4}
 set overdrives {1e-3 2e-3 5e-3 10e-3 20e-3}
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 3}]
+# replot draws again from the tables of the last run in build/plots.
+set replot [expr {[lindex $argv 1] eq "replot"}]
 set root [pwd]
 set work [file join $root build plots]
 file mkdir $work
 
-# DECKS
-# The attenuator's frequency response comes from the attenuator_ac deck with
-# its control section replaced, so both see the same circuit.
 proc read_file {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -25,6 +24,10 @@ proc write_file {path text} {
     close $channel
 }
 
+if {!$replot} {
+# DECKS
+# The attenuator's frequency response comes from the attenuator_ac deck with
+# its control section replaced, so both see the same circuit.
 set deck [read_file benches/attenuator_ac.sp]
 set start [string first ".control" $deck]
 if {$start < 0} {
@@ -139,18 +142,23 @@ dict for {name lines} $table {
     write_file [file join $work $name.txt] "[join [lsort -real -index 0 $lines] \n]\n"
 }
 
+}
+
 # PLOTS
 set style {
-set terminal pngcairo size 640,420 font "sans,10"
+set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set grid
 set key bottom left
 }
 set plot_attenuator "$style
 set output 'doc/attenuator_gain.png'
 set logscale x
-set xlabel 'Frequency (Hz)'
+set xrange \[1e6:1e9\]
+set format x '%.0s %cHz'
+set xlabel 'Frequency'
 set ylabel 'a / rail (dB)'
-set yrange \[-13.5:-10.5\]
+set yrange \[-13:-11\]
+set arrow from 5e8, graph 0 to 5e8, graph 1 nohead dashtype 2
 plot 'build/plots/attenuator_tt.txt' using 1:2 with lines title 'tt', \\
      'build/plots/attenuator_slow_cold.txt' using 1:2 with lines title 'slow_cold', \\
      'build/plots/attenuator_fast_hot.txt' using 1:2 with lines title 'fast_hot'
@@ -177,7 +185,9 @@ foreach script [list $plot_attenuator $plot_pedestal $plot_decision] {
     write_file [file join $work plot.gp] $script
     exec gnuplot [file join $work plot.gp]
 }
-foreach name [lsort [dict keys $table]] {
-    puts "$name: [join [lsort -real -index 0 [dict get $table $name]] {, }]"
+if {!$replot} {
+    foreach name [lsort [dict keys $table]] {
+        puts "$name: [join [lsort -real -index 0 [dict get $table $name]] {, }]"
+    }
 }
 puts "wrote doc/attenuator_gain.png, doc/pedestal.png and doc/decision_time.png"
