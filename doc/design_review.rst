@@ -70,7 +70,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
    * - R12
      - Flatness held only with the rail at 1.2 V. At slow_cold with the rail at 1.6 V the switch resistance doubles and the gain departs by about 1 dB.
      - serious
-     - The bench sweeps the rail from 0.8 to 1.6 V and reports the worst level. Three switch sizes were tried with the dummy re-trimmed (design notes). None meets both the flatness and the pedestal rows, so the row is open at slow_cold and 1.6 V, and a bootstrapped switch with its own review is next.
+     - The bench sweeps the rail from 0.8 to 1.6 V and reports the worst level. Three switch sizes were tried with the dummy re-trimmed, and then a bootstrapped switch, which was reviewed before it was drawn (B1 and on below). The bootstrapped switch met the flatness but, once drawn, missed the pedestal row by far (design notes), so it was taken back out. The row is open at slow_cold and 1.4 to 1.6 V.
      - attenuator_ac at every corner, five rail levels. On the extracted core the worst level reads 0.43 dB at tt and 0.45 dB at fast_hot. At slow_cold the rail levels of 0.8 to 1.2 V read 0.28 to 0.39 dB, 1.4 V reads 0.51 dB and 1.6 V 1.25 dB, so the row is open there.
    * - R13
      - The compensation had about 17 fF of margin, and the AC bench biased the core from ideal sources.
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The offset and decision benches fed vth through one resistor and one switch, so the latch kickback became a systematic offset that a model would inherit.
      - serious
      - Both benches move reflo and refhi together through the real string, with every tap line through 2 kohm. The kickback onto held and vth was cut by the smaller neutralization and the string's decoupling.
-     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset`` on the extracted core at tt: -3.57, -3.17 and -3.58 mV at taps 0, 32 and 63, against -0.69, -0.31 and -0.86 mV on an intermediate schematic. The extracted latch adds about 3 mV of systematic offset, over the budget of 0.5 mV, and the sweep reads tap 32 one count low because of it.
+     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset`` on the extracted core at tt: -0.10, +0.27 and +0.35 mV at taps 0, 32 and 63 with the latch drawn in one row and its tracks balanced, within the budget of 0.5 mV. The first drawn latch gave -3.57, -3.17 and -3.58 mV, and an intermediate schematic -0.69, -0.31 and -0.86 mV.
    * - R15
      - The preamp gain was 3.4 to 3.8 against the planned 6, and the offset sigma at fast_hot was 2.63 mV against 3 mV.
      - serious
@@ -113,7 +113,7 @@ The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neut
      - If decision time were counted from clk, the sample delay and Dl would leave about 2.45 ns at slow_cold, and shortening Dl would cut the edge gain and push the offset near 3 mV. An ff, 1.32 V, -40 C crossing could shorten Dl to 0.8 ns.
      - serious
      - None needed for the row, which counts from the latch clock edge, as the decision bench does. Dl was left as it is. The crossing was run.
-     - Decision row 0.77, 1.14 and 0.65 ns at tt, slow_cold and fast_hot on the schematic after the change. On the extracted core 2.30, 3.65 and 1.74 ns, which misses the row, because the latch wiring loads outa and outb with about 42 fF each. The row is open until the latch is drawn more compactly.. ``make crossings`` at fast_cold: 0.51 ns on an intermediate schematic, not yet repeated on the extracted core.
+     - Decision row 0.77, 1.14 and 0.65 ns at tt, slow_cold and fast_hot on the schematic after the change. The first drawn latch read 2.30, 3.65 and 1.74 ns on the extracted core, because its wiring loaded outa and outb with about 42 fF each. Drawn in one row with a wider output stage (design notes) it reads 1.10, 1.64 and 0.91 ns at 5 mV (``make plots``, extracted). ``make crossings`` on the extracted core: 0.79 ns at fast_cold, and 2.03 ns at ss, 1.08 V, 125 C before the output stage was doubled, 1.80 ns after.
    * - P2
      - The sink gate node carries about 1.3 pF and sags in power-down, which could add tens of ns to the wake-up.
      - minor
