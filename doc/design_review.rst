@@ -129,3 +129,35 @@ The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neut
      - minor
      - The layout places the sinks symmetrically around their diode and interleaves the series units of the loads.
      - ``layout/core.tcl``, LVS on ``signoff/core.toml``, and the systematic offset above.
+
+The bootstrapped sample switch tried for R12 (a 150 fF capacitor charged to vddq in hold lifts the gate of a 4 um switch to node a plus about 0.8 vddq in track) was read before it was drawn by a reviewer who had only the specification, the plan and the change. It was drawn and extracted while the review ran, and then taken back out for the pedestal (design notes). The findings stand for the next attempt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with result
+   * - B1
+     - The bottom plate is grounded by shb before the gate has fallen, while it is still connected to node a, so node a dips by 45 mV during the sample at tt with 0.4 V held. The pedestal then changes by about 4 mV between held values of 0.2 and 0.4 V at fast_hot, which no dummy width removes.
+     - serious
+     - Ground the bottom plate only after the gate is low, for example through a rising-edge delay of about 0.4 ns. In the reviewer's scratch deck the dip fell to 14 mV and the spread to 2.5 mV.
+     - Not built. The drawn attempt read -5 to -10 mV of pedestal (pedestal bench, extracted), which agrees with this finding and with the gate's coupling onto held.
+   * - B2
+     - The fast bounce bench puts the crest at the sh fall, but the bootstrapped switch opens 90 to 185 ps later, so slow_cold would read 0.95 dB.
+     - serious
+     - Take the sampling instant from the switch gate in the bench, and shorten the gate's fall.
+     - Not built. fast_bounce stays on the present switch (0.57 dB at slow_cold, open).
+   * - B3
+     - The 5 fF estimates on the gate and plates are low. The drawing put about 14 fF on the gate, 9 fF on the top plate and 12.6 fF on the bottom plate, which cut the boost and left about 1 dB between the ends of the response.
+     - serious
+     - Size the capacitor and switch against the extracted loads, and shield the gate and bottom plate from held.
+     - The drawn attempt: 0.75 dB at slow_cold and 1.6 V with 150 fF, 0.40 dB with 300 fF (seven-tone transient, extracted).
+   * - B4
+     - The S/H tracks in power-down, so the first sample after release uses an empty capacitor and its pedestal differs by about 9 mV from the later ones.
+     - minor
+     - Hold the S/H in power-down, or treat the first sample as invalid. The sequencer already waits 26 cycles.
+     - Not built.
