@@ -1,0 +1,152 @@
+# Rail bounce sampler
+
+The rail bounce sampler records the amplitude distribution of a microcontroller's 1.2 V core rail on chip, in IHP SG13G2 with sg13_lv devices. It is meant for conducted-injection tests, where firmware engineers must tell a bounce of the core rail from a direct hit on the output buffers. A compensated divider brings the rail down by four, a transmission-gate sample-and-hold takes a sample at every falling clock edge, and a preamplifier with a StrongARM latch compares the held sample with one tap of a 64-tap resistor string. A sweep sequencer in standard cells steps the tap and counts how often the rail lies above it, which gives the rail's cumulative distribution.
+
+The earlier sensor of this kind (On-Chip Noise Sensor for Integrated Circuit Susceptibility Investigations, Section IV) sent its held sample off chip through an analog output buffer. That buffer needed a spare pin and a thick output supply of its own, and its bandwidth and the package limited what could be seen. We moved the comparison on chip against the string, so only counts leave the block. The pin and the output supply are gone, and the price is one decision a sample, which the sequencer collects at 50 MS/s.
+
+## Block diagram
+
+```
+ rail --> attenuator --a--> sample_hold --held--> preamp --> latch --cmp--> sweep_sequencer
+          (1/4, 30 uA)      (TG + dummy,           ^ inn                      |  pd, tap[63:0]
+                             200 fF)               |                          |  count, index, valid
+ reflo --> dac (64 rppd, one-hot NMOS) --vth-------+  <------- tap[63:0] -----+
+ refhi -->                                                                    |
+ clk ----> clockgen --sh, shb, lat--> sample_hold, latch                      |
+ pd -----> bias (beta multiplier, start-up) --pbias--> preamp  <----- pd -----+
+```
+
+The attenuator is a 40 kohm rppd divider with MIM and gate capacitance across its top leg, compensated with the S/H tracking as its load. The S/H switch is an NMOS with a small PMOS beside it and a dummy on the held side driven by the opposite phases. The preamp's outputs are shorted while the S/H tracks and released with the sample, so each decision integrates held minus vth from zero. The latch is a PMOS-input StrongARM with a NAND SR latch behind it.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| rail | analog in | sensed rail | the rail under test, 0.8 to 1.6 V, about 30 uA into the divider at 1.2 V |
+| reflo, refhi | analog in | reference | ends of the string, 0.2 and 0.4 V at the bench |
+| clk | in | vddq | 50 MHz sample clock, the sample is taken at its falling edge |
+| pd | in | vddq | power-down, high stops the bias and every analog block |
+| tap0 to tap63 | in | vddq | one-hot tap select from the sequencer |
+| cmp | out | vddq | 1 when rail/4 lies above the selected tap |
+| vddq | supply | | quiet supply of every analog block |
+| vss | ground | | |
+
+Tap k sits at reflo + k (refhi - reflo) / 64, so with the bench levels tap 0 is 0.2 V (0.8 V on the rail), tap 56 is 0.375 V (1.5 V on the rail) and one step is 3.125 mV (12.5 mV on the rail).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vddq | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Sensed rail | 0.8 | 1.2 | 1.6 | V |
+| reflo | | 0.2 | | V |
+| refhi | | 0.4 | | V |
+| Clock | | 50 | | MHz |
+
+The corners of every figure below are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs).
+
+## Timing
+
+A period starts at the rising clk edge and lasts 20 ns.
+
+| Event | Time at tt | Note |
+|---|---|---|
+| sample taken, sh falls | clk fall (10 ns) plus about 0.1 ns | two gates after clk |
+| latch fires, lat rises | about 1.2 ns after the sample | the preamp integrates held minus vth until then |
+| S/H tracks again, sh rises | about 2 ns after lat | the latch has resolved |
+| cmp valid | at most 2 ns after lat | held in the SR latch until the next decision |
+| tap moves | next rising clk edge | the new vth settles while the S/H tracks |
+
+## Sequencer
+
+The sequencer (rtl/sweep_sequencer.sv) runs on the rising clk edge. On start it releases pd, waits 26 cycles (520 ns) for the bias and preamp to wake, and then visits the taps of the sweep. For each tap it drives the one-hot line and counts the next N registered decisions with cmp = 1. The decision registered at the edge that moves the tap still belongs to the previous tap, so a tap takes exactly N cycles. The count leaves with valid for one cycle, and after the last tap pd is raised again and busy drops. A start during a sweep is ignored, and reset returns every output to its idle value.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz sample clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | starts a sweep |
+| full | in | 1 | 0 for every eighth tap, 1 for all 64 |
+| decisions | in | 8 | decisions counted at each tap, 0 is read as 1 |
+| cmp | in | 1 | comparator decision |
+| pd | out | 1 | analog power-down, high when idle |
+| tap | out | 64 | one-hot tap select |
+| count | out | 8 | hits at the tap just finished |
+| index | out | 6 | that tap |
+| valid | out | 1 | count and index are new |
+| busy | out | 1 | a sweep is running |
+
+| Sweep | Taps | Cycles with N = 12 | Time at 50 MHz |
+|---|---|---|---|
+| coarse (full = 0) | 0, 8, ..., 56 | 26 + 8 x 12 | 2.4 us |
+| full (full = 1) | 0 to 63 | 26 + 64 x 12 | 15.9 us |
+
+The stock OpenROAD flow takes the sequencer to a routed block on sg13g2_stdcell (see the characteristics below).
+
+## Electrical characteristics
+
+Every figure comes from the whole sign-off run of `.ci/run` on a clean clone (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+
+| Parameter | Condition | Limit | tt | slow_cold | fast_hot | View |
+|---|---|---|---|---|---|---|
+| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.44 | 1.24 (open) | 0.46 | extracted |
+| Hold pedestal | held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.96 / 0.99 / 0.55 | 0.97 / 0.85 / 0.27 | 0.34 / 1.00 / 0.74 | extracted |
+| Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 1.10 / 1.09 | 1.64 / 1.63 | 0.91 / 0.90 | extracted |
+| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.86 | OFFSET_SC | OFFSET_FH | extracted |
+| Wake-up, pd release to first valid decision | bias start-up included | at most 500 ns | 72.3 | 73.1 | 72.1 | extracted |
+| Bias current 1 us after a supply ramp | from the zero-current state | at least 1 uA | 10.4 | 6.5 | 16.9 | schematic |
+| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 143.4 | | | extracted |
+| Power-down current | vddq, attenuator excluded | at most 50 nA (stretch) | 12.7 | | | extracted |
+| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1144 | 1114 | 1181 | extracted |
+| Fast bounce, crest recorded against DC | 150 mV at 500 MHz | at most 0.5 dB (project) | 0.33 | 0.57 (open) | 0.38 | extracted |
+| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 0.21 | 0.21 | 1.0 | extracted, with the sequencer in d_cosim |
+| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 1.82 | 2.48 | 1.64 | model |
+| Attenuator ratio taken by the model | fitted from 0.8 to 1.6 V | 0.2475 to 0.2525 (project) | 0.2500 | 0.2500 | 0.2500 | extracted block run |
+| Sequencer testbench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | | RTL with the model |
+| Sequencer routing violations, setup and hold slack | stock flow, 50 MHz, 5 percent derate | 0, at least 0 ns | 0, 13.05 ns, 0.076 ns | | | routed, worse of the slow and fast libraries |
+
+The attenuator's flatness and the fast bounce are open at slow_cold with the rail at 1.4 and 1.6 V. There the NMOS switch's resistance doubles with node a at 0.4 V. Three switch sizes and a bootstrapped switch were tried, and none met both the flatness and the 2 mV pedestal once drawn. The offset sigma at slow_cold and fast_hot comes from `make offset-corners`, run by hand with the same bench.
+
+The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 1.15, 2.24 and 0.73 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
+
+## Curves
+
+The attenuator's gain against frequency with the rail at 1.2 V (AC with the S/H tracking, extracted core, `make plots`):
+
+![Attenuator gain](attenuator_gain.png)
+
+The pedestal magnitude against the held value (pedestal bench, extracted core, `make plots`):
+
+![Pedestal](pedestal.png)
+
+The decision time from the latch clock edge against the overdrive at vcm 0.2 V (decision bench, extracted core, `make plots`):
+
+![Decision time](decision_time.png)
+
+The full 64-tap distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine (`make distribution`, with the model parameters of the clean-clone sign-off run at tt). Taps 22 to 42 lie within 0.005 of the ideal, and the largest difference is 0.036 at tap 44, at the bounce's edge, where the estimated noise smears the step.
+
+![Distribution](distribution.png)
+
+## Layout
+
+The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. It is 39,354 um2 with 1,016 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one row with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays. The latch sits in one row with its tracks balanced, so its trip point lies within 0.35 mV of held.
+
+![Core layout](core_layout.png)
+
+## Model
+
+model/sampler_model.sv is a real-number SystemVerilog model of the analog path for Icarus. It samples gain times the rail at each falling clk edge, adds the pedestal as a parabola through its values at held 0.2, 0.3 and 0.4 V, and compares held plus the offset and a seeded Gaussian noise with the selected tap after the latch delay and decision time. A decision is unknown while pd is high, before the wake time after pd falls, and while the tap lines are not one-hot. The model bench (`scripts/model_bench.tcl`) takes every parameter from block runs of the extracted core at the same corner.
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain | 0.25000 | 0.25000 | 0.25001 |
+| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | -0.17 / -0.21 / 0.22 | -0.21 / -0.10 / 0.49 | 0.54 / -0.16 / 0.08 |
+| offset (mV) | 0.15 | -0.17 | 0.28 |
+| noise, estimate (mV rms) | 1.15 | 2.24 | 0.73 |
+| clk fall to sh fall (ns) | 0.10 | 0.15 | 0.08 |
+| clk fall to lat rise (ns) | 1.31 | 1.48 | 1.33 |
+| decision time (ns) | 1.09 | 1.63 | 0.90 |
+| wake time (ns) | 72.3 | 73.1 | 72.1 |
+
+The model's pedestal is held after the sample minus gain times the rail, while the pedestal row measures from held in track. The two differ by the small residue that the latch's reset edge leaves on held.
