@@ -91,12 +91,12 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The wake bench's first expected decision was the SR latch's power-down state, so a decision taken before the bias started counted as right.
      - minor
      - The first expected decision is 1 against a power-down state of 0, the overdrive is 5 mV at the comparator, and wake_ns runs to the cmp edge. The bench fails if cmp is not 0 in power-down.
-     - Wake row at every corner. 73.2, 54.9 and 53.3 ns at tt, slow_cold and fast_hot on the extracted core.
+     - Wake row at every corner. 72.3, 73.1 and 72.1 ns at tt, slow_cold and fast_hot on the extracted core with the one-row latch (73.2, 54.9 and 53.3 ns before).
    * - R17
      - Bench hygiene: reused measures, held read after lat at fast_hot, one CPU time for three transients, and an ideal OR gate on pd in the sweep.
      - minor
-     - Every measure is reset and checked before use, held is read 100 ps before its own lat edge, each transient is timed, and pd passes through the kit's sg13g2_or2_1. The noise estimate from .noise is still to come with the model.
-     - The benches themselves. The sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 with the standard cell, as with the ideal gate. On the extracted core the sweep counts 12, 12, 12, 9, 5, 3, 0 and 0 at every corner (count_error 1.0).
+     - Every measure is reset and checked before use, held is read 100 ps before its own lat edge, each transient is timed, and pd passes through the kit's sg13g2_or2_1. The noise estimate from .noise is printed by the model bench.
+     - The benches themselves. The sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 with the standard cell, as with the ideal gate. On the extracted core with the one-row latch the sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 at tt and slow_cold (count_error 0.21) and 12, 12, 12, 9, 7, 3, 0 and 0 at fast_hot (1.0).
 
 The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neutralization) was read before it was built by a reviewer who had only the specification, the plan and the change. Its findings:
 

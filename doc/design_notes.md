@@ -55,7 +55,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - C1's bottom plate was moved from node a to the rail, which took about 6 fF of substrate capacitance off a. Twelve units and a 3.6 um gate capacitor give 0.46 dB at worst at tt and fast_hot on the extracted core.
 - On the extracted core the pedestal read -3.6 to -4.3 mV at tt, because the wiring couples held to sh and shb unequally. The dummy NMOS was widened from 3.6 to 4.4 um in the schematic and the layout, and the pedestal now reads 0.17 to 0.79 mV at every corner and held value.
 - The gain that the latch sees fell from 4.15 on the schematic to 2.68 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
-- The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The offset deck (nominal sample, tap 32, tt) then reads -3.2 mV on the extracted core, so held must lie about 3 mV above the tap before cmp reads 1, against 0.3 mV on the schematic. The sweep still counts within one of the ideal at every corner, with tap 32 one count low.
+- The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The offset deck (nominal sample, tap 32, tt) then reads -3.2 mV on the extracted core, so held must lie about 3 mV above the tap before cmp reads 1, against 0.3 mV on the schematic. The sweep still counted within one of the ideal at every corner, with tap 32 one count low. The one-row latch with balanced tracks (below) removed this offset.
 - The decision time on the extracted core read 2.30, 3.65 and 1.74 ns at tt, slow_cold and fast_hot against 0.77, 1.14 and 0.65 ns on the schematic, and missed the 2 ns row. The latch sat in two rows, its PMOS at the end of the preamp row and its NMOS 36 um further right in the row above, so its tracks ran 35 to 60 um. outa and outb carried about 42 fF each of wiring, 15 fF of it between the two. The whole latch now sits at the end of one row, so every net leaves into one channel. Its tracks are the lowest of the channel, which keeps the Metal4 drops from the devices short, and a vss drop lands on the nearest shield. The drops of a device's gate and drain had run side by side across the channel, and that was most of the coupling between outa and outb (4.4 fF after the move against 15.9 fF). The cross-coupled pairs, the tail and the clock inverter use two fingers with the drain in the middle.
 - In one row the latch's tracks cannot be placed in mirror image. Drops to the upper tracks cross the lower ones, and nside carried 3.8 fF more than pside. The comparator then tripped 8 to 10 mV below held (decision deck, extracted, tt and slow_cold). Symmetrizing the extracted capacitances in a scratch copy of the netlist showed that the pside and nside difference caused about 7 mV of it and outa and outb about 1 mV. The tracks now run in the order outa, pside, nside, outb between two shields, and pside and outa run on past their last drops by 8 and 16 um (the balance lengths in the script). The trip point now lies within 0.13 mV of held at every corner (decision deck, extracted).
 - A timeline of the extracted latch at tt (lat to latb 0.13 ns, pside at 0.4 V after 0.31 ns, setb falling after 1.27 ns, cmp after 1.96 ns) showed 0.7 ns in the SR latch and buffer, whose nets carry about 30 fF of wiring each. The inverters, NAND gates and buffer are now three times the minimum, the tail and clock inverter three times and the cross-coupled pairs twice as wide. The decision time reads 1.23, 1.86 and 1.01 ns at tt, slow_cold and fast_hot (decision, extracted), and the offset sigma of 30 samples 2.22 mV at tt (offset, extracted), against 2.09 mV before.
