@@ -86,7 +86,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The preamp gain was 3.4 to 3.8 against the planned 6, and the offset sigma at fast_hot was 2.63 mV against 3 mV.
      - serious
      - The equalized preamp with sinks, reviewed before it was built (P1 to P4 below). The gain at the latch edge is 4.15, 3.96 and 4.60 at tt, slow_cold and fast_hot (``make preamp-edge``).
-     - Offset row (30 samples at tt in CI) and ``make offset-corners``. On the extracted core 2.09 mV at tt (CI), 2.02 mV at slow_cold and 2.08 mV at fast_hot (``make offset-corners``, the fast_hot run started by hand with the same command and more cores), within the aim of 2.4 mV at every corner.
+     - Offset row (30 samples at tt in CI) and ``make offset-corners``. On the extracted core with the one-row latch 1.86 mV at tt (CI), 1.68 mV at slow_cold and 2.08 mV at fast_hot (``make offset-corners``), within the aim of 2.4 mV at every corner. The first drawn latch gave 2.09, 2.02 and 2.08 mV.
    * - R16
      - The wake bench's first expected decision was the SR latch's power-down state, so a decision taken before the bias started counted as right.
      - minor

@@ -35,14 +35,14 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on a clean clone at commit e9b2d5c-era HEAD of this session (`signoff run` of signoff/core.toml and signoff/sampler.toml, 32 minutes on 8 cores). The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
+The figures come from the whole run of `.ci/run` on a clean clone (`signoff run` of signoff/core.toml and signoff/sampler.toml, 32 minutes on 8 cores). The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.437 | 1.237 | 0.462 | pending at slow_cold, rail 1.4 and 1.6 V (extracted core), after four recorded attempts |
 | pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.96 / 0.99 / 0.55 | 0.97 / 0.85 / 0.27 | 0.34 / 1.00 / 0.74 | met (extracted core) |
 | decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 1.10 / 1.09 | 1.64 / 1.63 | 0.91 / 0.90 | met (extracted core) |
-| offset_sigma, 30 samples | at most 3 mV | 1.86 | OFFSET_SC | OFFSET_FH | met (extracted core); slow_cold and fast_hot from make offset-corners, outside CI |
+| offset_sigma, 30 samples | at most 3 mV | 1.86 | 1.68 | 2.08 | met (extracted core); slow_cold and fast_hot from make offset-corners, outside CI |
 | wake_time | at most 500 ns | 72.3 | 73.1 | 72.1 | met (extracted core) |
 | bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
 | active_current | at most 300 uA | 143.4 | | | met (extracted core) |
@@ -62,7 +62,7 @@ Four planted faults are judged. The dummy driven by the wrong phase fails the pe
 
 The drawn core is 39,354 um2 with 1,016 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
 
-`signoff run --release` was run once on each configuration: RELEASE_RESULT
+`signoff run --release` was run once on each configuration, on the same clean clone. Both end in SIGNOFF FAIL, because a release admits no open item. signoff/core.toml fails on the open flatness row alone (DRC, LVS, extraction and its fault pass), and signoff/sampler.toml on the open flatness and fast_bounce rows and the attenuator-leg fault's flatness entry, which cannot be judged while that row is open.
 
 ## Tools
 

@@ -93,7 +93,7 @@ Every figure comes from the whole sign-off run of `.ci/run` on a clean clone (`s
 | Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.44 | 1.24 (open) | 0.46 | extracted |
 | Hold pedestal | held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.96 / 0.99 / 0.55 | 0.97 / 0.85 / 0.27 | 0.34 / 1.00 / 0.74 | extracted |
 | Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 1.10 / 1.09 | 1.64 / 1.63 | 0.91 / 0.90 | extracted |
-| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.86 | OFFSET_SC | OFFSET_FH | extracted |
+| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.86 | 1.68 | 2.08 | extracted |
 | Wake-up, pd release to first valid decision | bias start-up included | at most 500 ns | 72.3 | 73.1 | 72.1 | extracted |
 | Bias current 1 us after a supply ramp | from the zero-current state | at least 1 uA | 10.4 | 6.5 | 16.9 | schematic |
 | Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 143.4 | | | extracted |
