@@ -35,7 +35,7 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on a clean clone (`signoff run` of signoff/core.toml and signoff/sampler.toml, 32 minutes on 8 cores). The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
+The figures come from the whole run of `.ci/run` on a clean clone (`signoff run` of signoff/core.toml and signoff/sampler.toml, 27 to 32 minutes on 8 cores). The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -117,19 +117,24 @@ The runs that cover the plan's review are make targets run by hand. They take th
 
 ## CPU time
 
-ngspice CPU time of each bench of signoff/sampler.toml in the last whole run of `.ci/run` on a clean clone with 8 cores, one thread a run, from `make cpu`. The whole of `.ci/run`, both configurations and the Tcl tests included, took about 20 minutes there. signoff/core.toml adds under a minute.
+ngspice CPU time of each bench of signoff/sampler.toml in the last whole run of `.ci/run` on a clean clone with 8 cores, one thread a run, from `make cpu`. The whole of `.ci/run`, both configurations, the planted faults and the Tcl tests included, took 27 minutes there. signoff/core.toml adds under a minute.
 
 | Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
 |---|---|---|---|---|
-| attenuator_ac | 3 | 3 | 1.4 | tt |
-| current | 1 | 87 | 86.6 | tt |
-| decision | 6 | 562 | 98.8 | tt_vcm_0.4 |
-| fast_bounce | 3 | 273 | 96.9 | tt |
-| offset | 30 | 1777 | 63.2 | tt_sample_1 |
-| pedestal | 9 | 668 | 75.4 | slow_cold_vheld_0.3 |
+| attenuator_ac | 3 | 4 | 1.5 | tt |
+| current | 1 | 146 | 146.0 | tt |
+| decision | 6 | 589 | 100.5 | slow_cold_vcm_0.2 |
+| fast_bounce | 3 | 448 | 173.8 | tt |
+| flow | 1 | command bench, not timed here | | |
+| logic | 1 | command bench, not timed here | | |
+| model | 3 | command bench, not timed here | | |
+| offset | 30 | 2071 | 74.7 | tt_sample_30 |
+| pedestal | 9 | 706 | 80.3 | fast_hot_vheld_0.4 |
 | startup | 3 | 0 | 0.2 | slow_cold |
-| sweep | 3 | 1135 | 387.1 | fast_hot |
-| wake | 3 | 274 | 91.4 | slow_cold |
+| sweep | 3 | 1654 | 573.1 | tt |
+| wake | 3 | 382 | 131.5 | slow_cold |
+
+The model bench runs eleven ngspice decks of its own at each corner, about 13 minutes of CPU and 5 minutes of wall time a corner. The flow bench takes about 2 minutes on 8 cores, and the logic bench a few seconds.
 
 ## Documents
 
