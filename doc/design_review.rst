@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - A resistively loaded PMOS pair at fast_hot and vcm 0.2 V falls into triode, and an NMOS StrongARM integrates in subthreshold at slow_cold with a 0.3 to 0.4 V common mode.
      - serious
      - PMOS-input StrongARM, preamp loads chosen for the pair's headroom at vcm 0.2 V and fast_hot.
-     - ``make preamp`` (gain and Vsd minus Vdsat of both pair devices at tt, slow_cold and fast_hot, vcm 0.2 V) and the decision row at vcm 0.2 and 0.4 V at every corner. ``make preamp``: gain 3.39, 3.55 and 3.41 at fast_hot, tt and slow_cold, below the plan's budget of 6 (see the design notes), with 40 mV of Vsd minus Vdsat at fast_hot. Decision time 0.65 to 1.16 ns at both common modes and every corner. Offset sigma of 30 samples 2.19 mV at tt (in CI), 2.63 mV at fast_hot and 2.07 mV at slow_cold (run outside CI with ``signoff sim ... offset --samples 30``).
+     - ``make preamp`` (gain and Vsd minus Vdsat of both pair devices at tt, slow_cold and fast_hot, vcm 0.2 V) and the decision row at vcm 0.2 and 0.4 V at every corner. ``make preamp``: gain 3.39, 3.55 and 3.41 at fast_hot, tt and slow_cold, below the plan's budget of 6 (see the design notes), with 40 mV of Vsd minus Vdsat at fast_hot. Decision time 0.65 to 1.16 ns at both common modes and every corner. Offset sigma of 30 samples 2.19 mV at tt (in CI), 2.63 mV at fast_hot and 2.07 mV at slow_cold (run outside CI with ``signoff sim ... offset --samples 30``). Latest, on the extracted core with the present preamp and one-row latch (clean-clone CI and ``make offset-corners``): decision time 1.10, 1.64 and 0.91 ns, offset sigma 1.86, 1.68 and 2.08 mV at tt, slow_cold and fast_hot.
    * - R2
      - The coarse-sweep margin was overstated. At phase 0 one common shift of 6.25 mV at the comparator input moves two samples out of their windows, and at 15 degrees the margin is 1.52 mV.
      - serious
@@ -26,32 +26,32 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The previous sample left 2 to 4 mV on Chold at slow_cold with an 8.5 ns track.
      - serious
      - Track of at least 15 ns. The latch fires 1 to 2 ns after the sample and the S/H returns to track once it has resolved.
-     - ``make settling``: core, bias and clock generator at slow_cold with the bench bounce, printing each of twelve samples' error against rail/4. Errors of 1.68 to 2.04 mV at slow_cold, a spread of 0.36 mV once the common part (pedestal and ratio) is removed. The spread is 0.39 mV at tt and 0.43 mV at fast_hot.
+     - ``make settling``: core, bias and clock generator at slow_cold with the bench bounce, printing each of twelve samples' error against rail/4. Errors of 1.68 to 2.04 mV at slow_cold, a spread of 0.36 mV once the common part (pedestal and ratio) is removed. The spread is 0.39 mV at tt and 0.43 mV at fast_hot. These runs were made before the core was drawn and have not been repeated on the extracted core.
    * - R4
      - A longer switch cannot meet the pedestal row, and a 12 um minimum-length switch leaves near 6 mV at fast_hot with 0.2 V held.
      - serious
      - Minimum-length switch sized for flatness with node a at 0.3 V, sharp sh edge, dummy trimmed to the switch.
-     - Pedestal row at every corner and held value. ``make pedestal-edges`` at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases. The row is met at every corner and held value, 1.19 mV at worst (slow_cold, 0.4 V). With sh and shb aligned, ``make pedestal-edges`` reads 1.67, 2.48, 3.77 and 4.46 mV for falls of 30, 50, 100 and 150 ps. The dummy is trimmed to 45 percent for the clock generator's own shb, which lags sh by 15 to 46 ps, so the figure with aligned phases is above the row and a change of the clock generator must re-trim the dummy.
+     - Pedestal row at every corner and held value. ``make pedestal-edges`` at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases. The row is met at every corner and held value, 1.19 mV at worst (slow_cold, 0.4 V) on the schematic, and 1.00 mV at worst (fast_hot, 0.3 V) on the extracted core in the latest clean-clone CI run. With sh and shb aligned, ``make pedestal-edges`` reads 1.67, 2.48, 3.77 and 4.46 mV for falls of 30, 50, 100 and 150 ps. The dummy is trimmed to 45 percent for the clock generator's own shb, which lags sh by 15 to 46 ps, so the figure with aligned phases is above the row and a change of the clock generator must re-trim the dummy.
    * - R5
      - A vth step while the S/H holds pulls held by about 4 mV and corrupts the first decision after a tap change.
      - serious
      - The tap moves on the rising clock edge, while the S/H tracks, and a tap takes exactly N cycles.
-     - The sweep bench prints whether sh is high when tap 8 moves (``tap_in_track``) and the time left to the next sample (``tap_settle_ns``). At every corner sh is high when tap 8 moves (``tap_in_track`` 0.99 to 1.00) and the next sample comes 9.9 ns later. The logic-bench case with the planted counting fault is pending until the logic bench exists.
+     - The sweep bench prints whether sh is high when tap 8 moves (``tap_in_track``) and the time left to the next sample (``tap_settle_ns``). At every corner sh is high when tap 8 moves (``tap_in_track`` 0.99 to 1.00) and the next sample comes 9.9 ns later. The logic bench (``benches/logic_tb.sv``) checks each count against exactly the decisions of its tap with held values that do not repeat from tap to tap: 0 failures in the latest CI run, and the planted fault that counts the decision at the tap change gives 301 failures and is caught.
    * - R6
      - C1 from R1 C1 = R2 (C2 + Chold) leaves out the rppd body capacitance and droops 1.1 to 1.4 dB.
      - serious
      - C1 sized by AC with the kit's models at all corners.
-     - attenuator_ac row at every corner. 0.113, 0.174 and 0.105 dB at tt, slow_cold and fast_hot.
+     - attenuator_ac row at every corner. 0.113, 0.174 and 0.105 dB at tt, slow_cold and fast_hot on the schematic with the rail at 1.2 V. Latest, on the extracted core over the rail range 0.8 to 1.6 V: 0.44, 1.24 and 0.46 dB, open at slow_cold (R12).
    * - R7
      - A decision bench that sets the held value to vcm plus or minus 5 mV through the rail gives a real overdrive anywhere from 3 to 7 mV.
      - minor
      - The trip point is found first and the overdrive applied either side of it, with vth through the DAC's worst tap impedance.
-     - The decision bench prints ``trip_mv`` beside ``decision_ns``.
+     - The decision bench prints ``trip_mv`` beside ``decision_ns``. In the latest CI run the trip point lies within 0.35 mV of held at every corner, and the decision time is 1.64 ns at worst (slow_cold, extracted core).
    * - R8
      - A 20-cycle wake wait lets a 480 ns wake-up pass the row while tap 0 counts stale decisions.
      - minor
      - The sequencer waits 26 cycles.
-     - ``tests/rtl.test`` checks the 26 wait cycles. The logic-bench case with a 490 ns model wake time is pending until the logic bench exists.
+     - ``tests/rtl.test`` checks the 26 wait cycles. The logic bench runs the 26 wake cycles with a model wake time of 490 ns, where every decision before the wake time is unknown and tap 0 must still count right: 0 failures in the latest CI run.
    * - R9
      - The NAND SR latch can converge at DC to its metastable point, and a failed operating point silently becomes a transient one.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - An offset bisection on the whole analog path costs up to 11 minutes a sample.
      - minor
      - Offset on core, bias and clock generator only, one transient with a 0.5 mV vth staircase.
-     - The README's table of ngspice CPU time for every bench.
+     - The README's table of ngspice CPU time for every bench. In the latest clean-clone run a mismatch sample of the offset bench took at most 75 s and the sweep at most 573 s of CPU.
    * - R11
      - The preamp followed held in track and was still behind when the latch fired, so a 150 mV bounce at 500 MHz sampled on its crest was recorded about 0.5 dB low.
      - serious

@@ -67,6 +67,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Icarus refuses automatic variables declared inside always blocks, so they were moved to module level.
 - With rst_n starting at 0 there was no falling edge of reset at time 0 and the first idle check saw unknown outputs. The smoke bench now starts reset unknown and asserts it at 1 ns.
 
+## Model and logic
+
+- With the pedestal taken as the row measures it (held after the sample minus held in track), the model's 50 percent point sat about 5 mV from the transistors' on the rail at tt. In track held sits about 0.7 mV above node a, a residue of the latch's reset edge. The model bench now takes the pedestal as held after the sample minus gain times the rail, and the agreement is 1.6 to 2.5 mV at the three corners.
+- The attenuator_ac deck withheld its figure when the DC gain left -13 to -11 dB, so the attenuator leg one unit short read "not measured" rather than a departure. The window now only rejects a failed measurement (-20 to -6 dB), and the ratio itself is held by the model_gain row.
+- Icarus 13 cannot pass a string parameter on to an instance, so the logic bench hands the model's parameter file over as a macro.
+- Under signoff, OMP_NUM_THREADS is 1, and OpenROAD's busy-waiting threads slowed global placement from under a second to 52 s on a loaded machine. scripts/flow.tcl sets OMP_WAIT_POLICY to PASSIVE and takes the thread count from the cores.
+
 ## Benches
 
 - The sweep's operating point failed at slow_cold and fell back to a transient one at tt. XSPICE bridges read 0 until the sequencer's first event, so the operating point had pd low and no tap selected, with vth floating on the preamp input. A power-on pulse in the bench now holds pd high through the operating point, as reset does on chip, and the operating point converges by gmin stepping.
