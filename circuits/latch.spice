@@ -30,7 +30,7 @@ xreseto2 outb latb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * Both outputs rest low, so they are inverted into the active-low set and reset inputs.
 * The set lines, q and qb each carry about 30 fF of wiring. At 1 um the
 * inverters and NAND gates took 0.7 ns of the decision time, and at 3 um the
-* decision still took 2.01 ns at ss, 1.08 V and 125 C, so they are 6 um.
+* decision still took 2.03 ns at ss, 1.08 V and 125 C, so they are 6 um.
 xinvap seta outa vddq vddq sg13_lv_pmos w=6u l=0.13u  ; equal loads on both outputs
 xinvan seta outa vss vss sg13_lv_nmos w=3u l=0.13u
 xinvbp setb outb vddq vddq sg13_lv_pmos w=6u l=0.13u

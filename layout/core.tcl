@@ -192,6 +192,21 @@ proc mos {type size even odd gate bulk dir {strips full}} {
     return $item
 }
 
+# On two fingers the drain takes the middle strip, which halves its junction
+# and the strips' coupling on the switching node.
+proc strip_nets {size drain source} {
+    if {[dict get $size nf] == 2} {
+        return [list $source $drain]
+    }
+    return [list $drain $source]
+}
+
+# The pair and the cross-coupled devices keep their strips to Metal1, which
+# cut pside to the tail from 5.1 to 3.7 fF in the extraction.
+proc strips {name} {
+    return [expr {[string match xcross* $name] ? "short" : "full"}]
+}
+
 # rppd: both heads and the ring leave towards the row's channel, so the far
 # head's wire runs over the body.
 proc rppd {size top bottom bulk} {
@@ -432,19 +447,6 @@ foreach {name drain gate} {
     lappend row [element $gap [mos sg13_lv_pmos $lat_pair $drain xlat_tail $gate xlat_tail n short] xlat_$name]
     set gap 0
 }
-# On two fingers the drain takes the middle strip, which halves its junction
-# and the strips' coupling on the switching node.
-proc strip_nets {size drain source} {
-    if {[dict get $size nf] == 2} {
-        return [list $source $drain]
-    }
-    return [list $drain $source]
-}
-# The pair and the cross-coupled devices keep their strips to Metal1, which
-# cut pside to the tail from 5.1 to 3.7 fF in the extraction.
-proc strips {name} {
-    return [expr {[string match xcross* $name] ? "short" : "full"}]
-}
 set gap $pmos_gap
 foreach {name size drain gate source} {
     xcrossp1 lat_cross_p xlat_outa xlat_outb xlat_pside
@@ -523,8 +525,9 @@ lappend rows [list s bottom $row]
 # Node a, held and vth keep to one channel each, with vss between them and
 # anything else that runs alongside. The preamp outputs run as a pair with a
 # shield on each side and one between them. The latch's pside, outa, outb
-# and nside run in mirror order between two shields, because latb beside nside
-# alone gave the comparator about 15 mV of offset.
+# and nside run between two shields in the order outa, pside, nside, outb, so
+# that pside and nside see the same neighbours, because latb beside nside alone
+# once gave the comparator about 15 mV of offset.
 set channel_order(1) {xatt_top1 xatt_top2 vss rail shield a}
 set channel_order(2) {sh shb vddq vss held shield vth}
 set channel_order(3) {
@@ -536,7 +539,7 @@ set channel_order(3) {
 # BALANCE
 # The latch's tracks cannot be placed in mirror image in one channel: drops
 # to the upper tracks cross the lower ones, so nside and outb carried more
-# wiring than pside and outa, and the comparator tripped about 7 mV low.
+# wiring than pside and outa, and the comparator tripped 8 to 10 mV low.
 # These tracks run on past their last drop by the lengths below (um), chosen
 # on the extracted core to even out the two sides.
 array set balance {xlat_pside 8 xlat_outa 16}
