@@ -193,10 +193,11 @@ set fail = 0
 * Each rail gets a coarse staircase of 2 mV and a fine one of 0.25 mV around
 * the coarse result. DC 1.35 V starts from the DC 1.2 V trip point plus
 * 37.5 mV, and the bounce from the DC 1.35 V trip point, with room below it
-* for the loss. Cycle 0 settles, and the first cycle with cmp low has the
-* tap above the trip point while the cycle before has it below. Each tran is
-* timed before the next reset clears its count.
-foreach stage 0 1 2 3 4 5
+* for the loss. The bounce is searched twice: with its crest on the sh
+* midpoint, and 30 degrees (167 ps) earlier. Cycle 0 settles, and the first
+* cycle with cmp low has the tap above the trip point while the cycle before
+* has it below. Each tran is timed before the next reset clears its count.
+foreach stage 0 1 2 3 4 5 6 7
   if $stage = 0
     set step = 2e-3
     set levels = 9
@@ -216,6 +217,15 @@ foreach stage 0 1 2 3 4 5
     alterparam rail_dc=1.2
     alterparam bounce=0.15
     alterparam phase=$phase
+  end
+  if $stage = 6
+    let value = $trip_high - 13e-3
+    set start = $&value
+    set step = 2e-3
+    set levels = 8
+    let value = $phase + 30
+    set phase_early = $&value
+    alterparam phase=$phase_early
   end
   let odd = $stage - 2 * floor($stage / 2)
   if odd = 1
@@ -300,21 +310,50 @@ foreach stage 0 1 2 3 4 5
     if crest lt 1.349
       set fail = 1
     end
+    let value = crest
+    set crest_level = $&value
+  end
+  if $stage = 7
+    set trip_early = $trip
   end
 end
 
+* RECORDED CREST
+* The sampler records A cos(p - p0) for a bounce of amplitude A whose crest
+* lies p before the sh midpoint, where p0 is the lead of its own sampling
+* instant (the switch opens before the midpoint, and held lags node a). The
+* two searches give A and p0, so the crest is taken at the sampler's own
+* instant: x0 = A cos(p0), x30 = A cos(30 - p0).
 if $fail = 0
-  let loss = ($trip_bounce - $trip_low) / ($trip_high - $trip_low)
+  let x0 = $trip_bounce - $trip_low
+  let x30 = $trip_early - $trip_low
+  if x0 le 0
+    set fail = 1
+  end
+  if x30 le 0
+    set fail = 1
+  end
+end
+if $fail = 0
+  let quadrature = (x30 - x0 * cos(pi / 6)) / sin(pi / 6)
+  let amplitude = sqrt(x0 * x0 + quadrature * quadrature)
+  let loss = amplitude / ($trip_high - $trip_low)
   let recorded_db = abs(20 * log10(loss))
+  let lead_ps = atan(quadrature / x0) / (2 * pi * 500e6) * 1e12
+  let on_midpoint_db = abs(20 * log10(x0 / ($trip_high - $trip_low)))
   let trip_dc_1p2_mv = $trip_low * 1e3
   let trip_dc_1p35_mv = $trip_high * 1e3
   let trip_bounce_mv = $trip_bounce * 1e3
-  let crest_mv = (crest - 1.2) * 1e3
+  let crest_mv = ($crest_level - 1.2) * 1e3
+  let trip_early_mv = $trip_early * 1e3
   echo "recorded_db = $&recorded_db"
   echo "trip_dc_1p2_mv = $&trip_dc_1p2_mv"
   echo "trip_dc_1p35_mv = $&trip_dc_1p35_mv"
   echo "trip_bounce_mv = $&trip_bounce_mv"
   echo "crest_at_sample_mv = $&crest_mv"
+  echo "trip_early_mv = $&trip_early_mv"
+  echo "lead_ps = $&lead_ps"
+  echo "on_midpoint_db = $&on_midpoint_db"
 else
   echo "fast_bounce: bias off, phase, trip point or crest not found, figures withheld"
 end

@@ -2,23 +2,30 @@
 
 * TOP LEG R1
 * Three units above node a and one below, 40 kohm in all, draw 30 uA from the
-* 1.2 V rail.
-xr1a rail top1 vss rppd w=2u l=77u b=0   ; 38 squares plus contact heads, 2 um for matching
-xr1b top1 top2 vss rppd w=2u l=77u b=0
-xr1c top2 a vss rppd w=2u l=77u b=0
+* 1.2 V rail. Each unit's body capacitance to the substrate sits at its ends,
+* so the joints of the top leg load it and the gain dips from about 30 MHz.
+* With 2 by 77 um units the dip reached 0.3 to 0.45 dB near 100 MHz on the
+* extracted core. Units of 1 by 38.5 um have a quarter of the body and cut
+* it to about 0.2 dB, for about twice the mismatch of the ratio.
+xr1a rail top1 vss rppd w=1u l=38.5u b=0   ; 38 squares plus contact heads
+xr1b top1 top2 vss rppd w=1u l=38.5u b=0
+xr1c top2 a vss rppd w=1u l=38.5u b=0
 
 * BOTTOM LEG R2
-xr2 a vss vss rppd w=2u l=77u b=0
+xr2 a vss vss rppd w=1u l=38.5u b=0
 
 * COMPENSATION
 * C1 is split between MIM units and a PMOS gate capacitor. The MIM part
 * tracks Chold and C2 over the capacitor corners, and the gate part stands for
 * the rppd body, switch and preamp capacitance, which do not follow them. With
 * C1 all MIM the gain moved 0.4 dB between the capacitor corners.
-* Twelve 2 um units are connected, trimmed on the extracted core. The drawn
-* array has four more as spares, so the trim moves in steps of 6.3 fF, about
-* 0.2 dB at 500 MHz. The top plates sit on node a and the bottom plates on
-* the rail, which keeps the bottom plate's capacitance to the substrate off a.
+* Eleven 2 um units are connected, trimmed on the extracted core. The drawn
+* array has five more as spares, so the units move the trim in steps of
+* 6.3 fF, about 0.2 dB at 500 MHz, and the gate's width moves it finely.
+* Twelve units with a 3.6 um gate read 0.48 dB at slow_cold with the rail at
+* 1.6 V, eleven with 3.9 um 0.31 dB, and 1.8 fF more in a trial 0.40 dB.
+* The top plates sit on node a and the bottom plates on the rail, which keeps the bottom plate's
+* capacitance to the substrate off a.
 xc1_1 a rail cap_cmim w=2u l=2u
 xc1_2 a rail cap_cmim w=2u l=2u
 xc1_3 a rail cap_cmim w=2u l=2u
@@ -30,8 +37,7 @@ xc1_8 a rail cap_cmim w=2u l=2u
 xc1_9 a rail cap_cmim w=2u l=2u
 xc1_10 a rail cap_cmim w=2u l=2u
 xc1_11 a rail cap_cmim w=2u l=2u
-xc1_12 a rail cap_cmim w=2u l=2u
-xc1_gate rail a rail rail sg13_lv_pmos w=3.6u l=1u  ; 44 fF in inversion, 41 fF with the rail at 0.8 V
+xc1_gate rail a rail rail sg13_lv_pmos w=3.9u l=1u  ; about 48 fF in inversion, scaled from 44 fF at 3.6 um
 xc2 a vss cap_cmim w=2u l=2u  ; one unit, keeps the track decay short
 
 .ends attenuator

@@ -29,11 +29,15 @@ xp_dt3 track_n dt2 vddq vddq sg13_lv_pmos w=0.6u l=0.13u
 xn_dt3 track_n dt2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * SAMPLE SWITCH DRIVE
-* sh falls through the NMOS stack two gates after clk, with an edge under 50 ps
+* sh falls through the NMOS stack two gates after clk. The stack is 12 um for
+* the 16 um switch: with 6 um the pedestal at the crossings spread from
+* -2.2 mV (ff, wcs passives, 1.32 V, 125 C, held 0.2 V) to +1.9 mV (ss,
+* 1.08 V, 125 C, held 0.4 V), with 12 um from -1.6 to +2.0 mV, and 20 um
+* gained no more (-1.4 to +2.0 mV).
 xp_sh1 sh phase vddq vddq sg13_lv_pmos w=2u l=0.13u
 xp_sh2 sh track_n vddq vddq sg13_lv_pmos w=2u l=0.13u
-xn_sh1 sh phase stack vss sg13_lv_nmos w=6u l=0.13u
-xn_sh2 stack track_n vss vss sg13_lv_nmos w=6u l=0.13u
+xn_sh1 sh phase stack vss sg13_lv_nmos w=12u l=0.13u
+xn_sh2 stack track_n vss vss sg13_lv_nmos w=12u l=0.13u
 xp_shb shb sh vddq vddq sg13_lv_pmos w=6u l=0.13u
 xn_shb shb sh vss vss sg13_lv_nmos w=3u l=0.13u
 .ends clockgen

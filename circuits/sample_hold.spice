@@ -1,18 +1,23 @@
 .subckt sample_hold a held sh shb vddq vss
 
 * SWITCH
-* The NMOS carries the signal at 0.2 to 0.4 V. 8 um keeps Ron near 400 ohm at
-* a = 0.3 V in slow_cold, and minimum length keeps the channel charge low.
-xmn a sh held vss sg13_lv_nmos w=8u l=0.13u ng=2
+* The NMOS carries the signal at 0.2 to 0.4 V. Its resistance with node a at
+* 0.4 V in slow_cold sets the attenuator's flatness with the rail at 1.6 V:
+* 8 um left 1.24 dB there on the extracted core, 16 um leaves 0.31 dB.
+* Minimum length keeps the channel charge per ohm low.
+xmn a sh held vss sg13_lv_nmos w=16u l=0.13u ng=4
 xmp a shb held vddq sg13_lv_pmos w=2u l=0.13u ng=1   ; nearly off below 0.4 V, kept small
 
 * DUMMY SWITCH
 * Source and drain on held, driven by the opposite phases. The NMOS is 55
 * percent of the switch rather than half. It is trimmed on the extracted
 * core, where the wiring couples held to sh a little more than to shb, and
-* shb lags sh by one inverter. At 45 percent the extracted pedestal sat near
-* -4 mV at tt.
-xdn held shb held vss sg13_lv_nmos w=4.4u l=0.13u ng=1
+* shb lags sh by one inverter. The trim moves about 0.5 mV for each 0.1 um
+* of a finger. With the 12 um sh stack of the clock generator, 4.4 um
+* fingers leave -0.8 to +1.4 mV over the corners and held values and -1.6
+* to +2.0 mV over the crossings, and 4.35 um -1.3 to +1.1 mV and -2.1 to
+* +1.7 mV.
+xdn held shb held vss sg13_lv_nmos w=8.8u l=0.13u ng=2
 xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
 
 * HOLD CAPACITOR

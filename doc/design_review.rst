@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - A longer switch cannot meet the pedestal row, and a 12 um minimum-length switch leaves near 6 mV at fast_hot with 0.2 V held.
      - serious
      - Minimum-length switch sized for flatness with node a at 0.3 V, sharp sh edge, dummy trimmed to the switch.
-     - Pedestal row at every corner and held value. ``make pedestal-edges`` at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases. The row is met at every corner and held value, 1.19 mV at worst (slow_cold, 0.4 V) on the schematic, and 1.00 mV at worst (fast_hot, 0.3 V) on the extracted core in the latest clean-clone CI run. With sh and shb aligned, ``make pedestal-edges`` reads 1.67, 2.48, 3.77 and 4.46 mV for falls of 30, 50, 100 and 150 ps. The dummy is trimmed to 45 percent for the clock generator's own shb, which lags sh by 15 to 46 ps, so the figure with aligned phases is above the row and a change of the clock generator must re-trim the dummy.
+     - Pedestal row at every corner and held value. ``make pedestal-edges`` at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases. The row is met at every corner and held value, 1.19 mV at worst (slow_cold, 0.4 V) on the schematic with the 8 um switch. With the 16 um switch, its 8.8 um dummy and the 12 um sh stack (R12), the extracted core reads 1.38 mV at worst (slow_cold, 0.4 V) in ``signoff sim``, and at the crossings 1.96 mV at worst (ss, 1.08 V, 125 C, 0.4 V). With sh and shb aligned, ``make pedestal-edges`` reads 1.67, 2.48, 3.77 and 4.46 mV for falls of 30, 50, 100 and 150 ps. These aligned-phase figures are from the 8 um switch and were not repeated for the 16 um one. The dummy is trimmed for the clock generator's own shb, which lags sh by one inverter, so the figure with aligned phases is above the row and a change of the clock generator must re-trim the dummy.
    * - R5
      - A vth step while the S/H holds pulls held by about 4 mV and corrupts the first decision after a tap change.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - C1 from R1 C1 = R2 (C2 + Chold) leaves out the rppd body capacitance and droops 1.1 to 1.4 dB.
      - serious
      - C1 sized by AC with the kit's models at all corners.
-     - attenuator_ac row at every corner. 0.113, 0.174 and 0.105 dB at tt, slow_cold and fast_hot on the schematic with the rail at 1.2 V. Latest, on the extracted core over the rail range 0.8 to 1.6 V: 0.44, 1.24 and 0.46 dB, open at slow_cold (R12).
+     - attenuator_ac row at every corner. 0.113, 0.174 and 0.105 dB at tt, slow_cold and fast_hot on the schematic with the rail at 1.2 V. Latest, on the extracted core over the rail range 0.8 to 1.6 V: 0.20, 0.31 and 0.21 dB (R12).
    * - R7
      - A decision bench that sets the held value to vcm plus or minus 5 mV through the rail gives a real overdrive anywhere from 3 to 7 mV.
      - minor
@@ -66,17 +66,17 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The preamp followed held in track and was still behind when the latch fired, so a 150 mV bounce at 500 MHz sampled on its crest was recorded about 0.5 dB low.
      - serious
      - An NMOS equalizer on sh shorts the preamp outputs in track and opens with the sample. NMOS sinks and 22 kohm loads raise the gain that the latch sees, and the string's output is decoupled against the ripple that the preamp tail puts on vth.
-     - Project row fast_bounce (``benches/fast_bounce.sp``, at most 0.5 dB at every corner). On the extracted core 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot, against 0.75 dB at tt for the previous preamp on the schematic. Open at slow_cold, where held lags the rail near the crest because the switch resistance is highest there (R12).
+     - Project row fast_bounce (``benches/fast_bounce.sp``, at most 0.5 dB at every corner). With the 8 um switch the extracted core read 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot, against 0.75 dB at tt for the previous preamp on the schematic. With the 16 um switch the bench takes the crest at the sampler's own sampling instant, which leads the sh midpoint by 18 to 53 ps, from two searches 30 degrees apart (design notes), and reads 0.41, 0.38 and 0.49 dB. On the midpoint it reads 0.44, 0.50 and 0.50 dB.
    * - R12
      - Flatness held only with the rail at 1.2 V. At slow_cold with the rail at 1.6 V the switch resistance doubles and the gain departs by about 1 dB.
      - serious
-     - The bench sweeps the rail from 0.8 to 1.6 V and reports the worst level. Three switch sizes were tried with the dummy re-trimmed, and then a bootstrapped switch, which was reviewed before it was drawn (B1 and on below). The bootstrapped switch met the flatness but, once drawn, missed the pedestal row by far (design notes), so it was taken back out. The row is open at slow_cold and 1.4 to 1.6 V.
-     - attenuator_ac at every corner, five rail levels. On the extracted core the worst level reads 0.43 dB at tt and 0.45 dB at fast_hot. At slow_cold the rail levels of 0.8 to 1.2 V read 0.28 to 0.39 dB, 1.4 V reads 0.51 dB and 1.6 V 1.25 dB, so the row is open there.
+     - The bench sweeps the rail from 0.8 to 1.6 V and reports the worst level. Three switch sizes were tried with the dummy re-trimmed, and then a bootstrapped switch, which was reviewed before it was drawn (B1 and on below). The bootstrapped switch met the flatness but, once drawn, missed the pedestal row by far (design notes), so it was taken back out. The fifth attempt met the row: attenuator units of 1 by 38.5 um, whose smaller body cut the mid-band dip, a 16 um switch in four fingers with an 8.8 um dummy, C1 re-trimmed, and the clock generator's sh stack widened to 12 um for the pedestal at the crossings.
+     - attenuator_ac at every corner, five rail levels. On the extracted core the worst level reads 0.20 dB at tt, 0.31 dB at slow_cold (rail 1.6 V) and 0.21 dB at fast_hot, and at most 0.38 dB at the crossings (ss, 1.08 V, 125 C).
    * - R13
      - The compensation had about 17 fF of margin, and the AC bench biased the core from ideal sources.
      - serious
      - The bias block and the clock generator with clk held high drive the core in attenuator_ac. C1 is sixteen 2 um MIM units, of which the layout script connects a chosen number, and it is trimmed on the extracted core.
-     - attenuator_ac on the extracted core, in ``signoff/core.toml`` and in ``signoff/sampler.toml``. DRC clean and LVS matched. Twelve of the sixteen C1 units are connected with a 3.6 um gate capacitor. The flatness is given under R12, and the planted layout fault (dummy gate on sh) is caught by LVS.
+     - attenuator_ac on the extracted core, in ``signoff/core.toml`` and in ``signoff/sampler.toml``. DRC clean and LVS matched. Eleven of the sixteen C1 units are connected with a 3.9 um gate capacitor. The flatness is given under R12, and the planted layout fault (dummy gate on sh) is caught by LVS.
    * - R14
      - The offset and decision benches fed vth through one resistor and one switch, so the latch kickback became a systematic offset that a model would inherit.
      - serious

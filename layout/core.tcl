@@ -1,8 +1,8 @@
 # SIZES
 # Widths are per finger, lengths in um. They must follow the circuit files.
-set switch_n {w 4 l 0.13 nf 2}
+set switch_n {w 4 l 0.13 nf 4}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 4.4 l 0.13 nf 1}
+set dummy_n {w 4.4 l 0.13 nf 2}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set c1_side 2
@@ -10,17 +10,16 @@ set c1_units 16
 # C1 has its top plates on node a and its Metal5 bottom plate on the rail,
 # which keeps the plate's own capacitance off node a. Units are connected from
 # the end next to C2, and the spares have both plates on the rail. The
-# attenuator must list exactly c1_connected units. Twelve, with the gate
-# capacitor at 3.6 um, gave the flattest extracted core (0.46 dB at worst at
-# tt and fast_hot, against 0.85 dB for eleven and 0.84 dB for thirteen). At
-# slow_cold the switch resistance sets the rail levels of 1.4 V and above,
-# which no count mends. The trim follows the wiring, so it must be redone
-# after any change near node a or held.
-set c1_connected 12
+# attenuator must list exactly c1_connected units. Eleven, with the gate
+# capacitor at 3.9 um, gave the flattest extracted core with the 16 um switch
+# (0.31 dB at worst, at slow_cold with the rail at 1.6 V, against 0.48 dB for
+# twelve units and a 3.6 um gate). The trim follows the wiring, so it must be
+# redone after any change near node a or held.
+set c1_connected 11
 set c2_side 2
 set neutral_side 2.45
-set c1_gate {w 3.6 l 1 nf 1}
-set att_resistor {w 2 l 77}
+set c1_gate {w 3.9 l 1 nf 1}
+set att_resistor {w 1 l 38.5}
 set load_resistor {w 2 l 85}      ;# two in series per load
 set pre_tail {w 8 l 1 nf 1}
 set pre_pair {w 6 l 0.35 nf 2}    ;# one unit, two units per side
@@ -47,6 +46,7 @@ set spine_pitch 0.6
 set nmos_gap 0.8
 set pmos_gap 2.0
 set resistor_gap 0.6
+set att_gap 1.9                   ;# keeps the attenuator's drops where the 2 um units had them
 set front_gap 10.6
 set pair_gap 8
 set ports {rail vth sh shb lat pbias cmp vddq vss}
@@ -223,8 +223,8 @@ proc rppd {size top bottom bulk} {
     set item [item_new [expr {$w + 1.48}] [expr {$l + 2.34}]]
     dict lappend item cells [list $def 0 0]
     set head [expr {$l / 2.0 + 0.28}]
-    dict lappend item pins [list $top m2 0.6 $head]
-    dict lappend item pins [list $bottom m2 -0.6 [expr {-$head}]]
+    dict lappend item pins [list $top m2 [expr {0.3 * $w}] $head]
+    dict lappend item pins [list $bottom m2 [expr {-0.3 * $w}] [expr {-$head}]]
     dict lappend item pins [list $bulk m1 [expr {$w / 2.0 + 0.56}] [expr {$l / 2.0 + 0.99}]]
     return $item
 }
@@ -389,7 +389,7 @@ foreach {name top bottom} {
     xr1c a xatt_top2 xr2 a vss dummy2 vss vss
 } {
     lappend row [element $gap [rppd $att_resistor $top $bottom vss] xatt_$name]
-    set gap $resistor_gap
+    set gap $att_gap
 }
 lappend row [element 1.5 [cap_block $c2_side 1 1 a vss] c2]
 lappend row [element 2.4 [cap_array $c1_side $c1_units $c1_connected a rail 1] c1]

@@ -29,7 +29,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Drawn and extracted, the gate carried 25 fF of wiring, and slow_cold at 1.6 V rose to 0.75 dB at 500 MHz with C1 re-trimmed. A 300 fF Cb brought it to 0.40 dB, and 300 fF with an 8 um switch to 0.19 dB.
   - The drawn version missed the pedestal by far: -5 to -10 mV with the 4 um switch, and -13 to -31 mV with a 6 um switch and 300 fF. The gate's swing is a plus 0.8 vddq, so it couples onto held (0.8 fF in the drawing) by an amount that follows held, and the dummy's channel charge falls as held rises while the bootstrapped switch's stays constant. The pedestal then spreads by 6.7 mV between held values of 0.2 and 0.4 V at fast_hot, which no dummy width brings within 2 mV.
   The drawn attempt was taken back out. A bootstrapped switch needs a dummy whose charge follows held in the same way, for example a dummy driven from a second bootstrapped phase, and the row stays open until then.
-- The same switch limits the fast bounce. Held lags the rail most near the crest, where the switch resistance is highest, and at slow_cold the recorded crest stays 0.63 dB below the DC one after the fixes below. The fast_bounce row is open there for the same reason as the flatness row.
+- A fifth attempt met the row on the extracted core. Two causes were separated first, in scratch runs on the extracted netlist with one element changed at a time:
+  - The gain dipped by 0.3 to 0.45 dB near 100 MHz at every level and corner. Each rppd unit's body capacitance sits at its ends, so the joints of the top leg load it. The preamp's input capacitance adds a part that grows with the level: it rises by about 18 fF as held goes from 0.2 to 0.3 V against the 0.3 V threshold, because the held-side device stops following its own source. Replacing the preamp by a fixed 60 fF took that part away, and it is left as it is.
+  - The switch resistance with node a at 0.4 V lifts the gain at 500 MHz by up to 1.3 dB at slow_cold.
+  Units of 1 by 38.5 um instead of 2 by 77 um have a quarter of the body and cut the dip to about 0.2 dB. With them, the best trim of C1 left at worst over six corners and crossings 0.38 dB for a 12 um switch, 0.32 dB for 14 um and 0.27 dB for 16 um (scratch runs). The 16 um switch was drawn with four 4 um fingers, and C1 re-trimmed to eleven units and a 3.9 um gate. The extracted core reads 0.31, 0.20 and 0.21 dB at slow_cold, tt and fast_hot (signoff sim signoff/core.toml attenuator_ac). The zin minimum rose from 1114 to about 1190 ohm, because the top unit's body is smaller.
+  - The pedestal moves about 0.5 mV for each 0.1 um of a dummy finger. With fingers of 4.5 um it read -0.3 to +1.9 mV over the corners and held values, and with 4.4 um -1.4 to +1.3 mV. The earlier 16 um trial, on the schematic before the core was drawn, had dummies of 6 and 7.2 um, 1.2 um apart.
+  - At the crossings the 4.4 um dummy left -2.2 mV at ff with wcs passives, 1.32 V and 125 C (held 0.2 V) and +1.9 mV at ss, 1.08 V and 125 C (held 0.4 V). The clock generator's sh stack was widened from 6 to 12 um, which brought them to -1.6 and +2.0 mV, and the corners to -0.8 to +1.4 mV. A 20 um stack, a weaker shb inverter and a longer track gained nothing more. Within each corner the pedestal rises by about 2 mV from 0.2 to 0.4 V held. With the selected tap next to held instead of at tap 32 it rose by 1 mV less at ss, 1.08 V and 125 C, so part of the rise comes from the preamp's state at the release.
+  - An NMOS in an isolated p-well with its body on node a, tried in a scratch run, met the flatness with a 12 um switch (0.25 dB at worst). It was not taken: its held-side junction would couple node a into held during hold unless the body were switched as well, and that switching steps held by the junction's share of the held value.
+- The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB.
+- Of the 0.49 dB at fast_hot, about 0.35 dB is already on held after the sample, for a small bounce of 15 mV as well as for 150 mV. With sh held high, so that the S/H tracks throughout, held follows the same bounce within 0.1 dB, and the AC bench puts held 0.10 dB below its DC gain at 500 MHz. The loss therefore comes with the sampling, and neither a faster sh edge, a track of 16 ns instead of 10 ns nor a preamp tail 1.5 times as large reduced it (the larger tail made it 0.40 dB). Its cause is not found, and the row is met with 0.01 dB to spare at fast_hot.
 
 ## Preamplifier and latch
 
@@ -52,7 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Core layout
 
 - The first drawn core sent almost every net to a bundle of parallel Metal4 lines at one edge. Its extraction put 36 fF between node a and held, across the sample switch, 26 fF between held and outn and 53 fF between the preamp outputs, and the flatness read 2.2 to 2.3 dB. The floorplan now keeps a, held and vth each in one channel, with vss shields around the outp and outn pair and between held and vth. The couplings fell to 1.9 fF (a to held), 0.8 fF (held to outn) and 0.8 fF (outp to outn). Node a still carries 24 fF, most of it inside the C1 array, the gate capacitor and the switch.
-- C1's bottom plate was moved from node a to the rail, which took about 6 fF of substrate capacitance off a. Twelve units and a 3.6 um gate capacitor give 0.46 dB at worst at tt and fast_hot on the extracted core.
+- C1's bottom plate was moved from node a to the rail, which took about 6 fF of substrate capacitance off a. Twelve units and a 3.6 um gate capacitor gave 0.46 dB at worst at tt and fast_hot on the extracted core with the 8 um switch.
 - On the extracted core the pedestal read -3.6 to -4.3 mV at tt, because the wiring couples held to sh and shb unequally. The dummy NMOS was widened from 3.6 to 4.4 um in the schematic and the layout, and the pedestal now reads 0.17 to 0.79 mV at every corner and held value.
 - The gain that the latch sees fell from 4.15 on the schematic to 2.68 on the extracted core at tt (make preamp-edge), because each preamp output carries about 48 fF of device and wiring capacitance against the 3 fF that the schematic estimated.
 - The first extracted core that passed DRC and LVS missed the sweep by 3.2 counts and gave no trip point in the offset and decision benches, because the comparator carried about 15 mV of offset. Two wiring asymmetries caused it. The equalizer's gate route put 2.2 fF from sh on outp against 0.2 fF on outn, so every sample edge left a differential step at the preamp outputs. The latch's clock latb ran beside nside alone (6.6 fF against 1.3 fF on pside) and kicked one side as lat rose. The equalizer is now two mirrored halves of 1 um on either side of the sink diode, and the latch nets pside, outa, outb and nside run in mirror order between two shields. The offset deck (nominal sample, tap 32, tt) then reads -3.2 mV on the extracted core, so held must lie about 3 mV above the tap before cmp reads 1, against 0.3 mV on the schematic. The sweep still counted within one of the ideal at every corner, with tap 32 one count low. The one-row latch with balanced tracks (below) removed this offset.
