@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - A decision bench that sets the held value to vcm plus or minus 5 mV through the rail gives a real overdrive anywhere from 3 to 7 mV.
      - minor
      - The trip point is found first and the overdrive applied either side of it, with vth through the DAC's worst tap impedance.
-     - The decision bench prints ``trip_mv`` beside ``decision_ns``. In the latest CI run the trip point lies within 0.35 mV of held at every corner, and the decision time is 1.64 ns at worst (slow_cold, extracted core).
+     - The decision bench prints ``trip_mv`` beside ``decision_ns``. In the release run on the clean clone of d04841b the trip point lies -0.38 to +1.38 mV from the set held value, following the pedestal, and the decision time is 1.64 ns at worst (slow_cold, extracted core).
    * - R8
      - A 20-cycle wake wait lets a 480 ns wake-up pass the row while tap 0 counts stale decisions.
      - minor
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The offset and decision benches fed vth through one resistor and one switch, so the latch kickback became a systematic offset that a model would inherit.
      - serious
      - Both benches move reflo and refhi together through the real string, with every tap line through 2 kohm. The kickback onto held and vth was cut by the smaller neutralization and the string's decoupling.
-     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset`` on the extracted core at tt: -0.10, +0.27 and +0.35 mV at taps 0, 32 and 63 with the latch drawn in one row and its tracks balanced, within the budget of 0.5 mV. The first drawn latch gave -3.57, -3.17 and -3.58 mV, and an intermediate schematic -0.69, -0.31 and -0.86 mV.
+     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset`` on the extracted core at tt: -0.78, -0.51 and -0.37 mV at taps 0, 32 and 63 with the 16 um switch, over the budget of 0.5 mV at taps 0 and 32, and -0.10, +0.27 and +0.35 mV with the 8 um switch. The first drawn latch gave -3.57, -3.17 and -3.58 mV, and an intermediate schematic -0.69, -0.31 and -0.86 mV.
    * - R15
      - The preamp gain was 3.4 to 3.8 against the planned 6, and the offset sigma at fast_hot was 2.63 mV against 3 mV.
      - serious
      - The equalized preamp with sinks, reviewed before it was built (P1 to P4 below). The gain at the latch edge is 4.15, 3.96 and 4.60 at tt, slow_cold and fast_hot (``make preamp-edge``).
-     - Offset row (30 samples at tt in CI) and ``make offset-corners``. On the extracted core with the one-row latch 1.86 mV at tt (CI), 1.68 mV at slow_cold and 2.08 mV at fast_hot (``make offset-corners``), within the aim of 2.4 mV at every corner. The first drawn latch gave 2.09, 2.02 and 2.08 mV.
+     - Offset row (30 samples at tt in CI) and ``make offset-corners``. On the extracted core with the one-row latch and the 16 um switch 2.02 mV at tt (CI), 1.76 mV at slow_cold and 2.17 mV at fast_hot (``make offset-corners``), within the aim of 2.4 mV at every corner. With the 8 um switch they were 1.86, 1.68 and 2.08 mV. The first drawn latch gave 2.09, 2.02 and 2.08 mV.
    * - R16
      - The wake bench's first expected decision was the SR latch's power-down state, so a decision taken before the bias started counted as right.
      - minor

@@ -35,34 +35,34 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on a clean clone of commit 5e828f1 (`signoff run` of signoff/core.toml and signoff/sampler.toml, 27 to 32 minutes on 8 cores). The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
+The figures come from the whole run of `.ci/run` on a clean clone of commit d04841b (`signoff run` of signoff/core.toml and signoff/sampler.toml, 23 minutes on 8 cores). Both end in SIGNOFF PASS. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.437 | 1.237 | 0.462 | pending at slow_cold, rail 1.4 and 1.6 V (extracted core), after four recorded attempts |
-| pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.96 / 0.99 / 0.55 | 0.97 / 0.85 / 0.27 | 0.34 / 1.00 / 0.74 | met (extracted core) |
+| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.207 | 0.309 | 0.203 | met (extracted core) |
+| pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.49 / 0.10 / 0.99 | 0.05 / 0.59 / 1.38 | 0.76 / 0.64 / 0.19 | met (extracted core) |
 | decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 1.10 / 1.09 | 1.64 / 1.63 | 0.91 / 0.90 | met (extracted core) |
-| offset_sigma, 30 samples | at most 3 mV | 1.86 | 1.68 | 2.08 | met (extracted core); slow_cold and fast_hot from make offset-corners, outside CI |
-| wake_time | at most 500 ns | 72.3 | 73.1 | 72.1 | met (extracted core) |
+| offset_sigma, 30 samples | at most 3 mV | 2.02 | 1.76 | 2.17 | met (extracted core); slow_cold and fast_hot from make offset-corners, outside CI |
+| wake_time | at most 500 ns | 72.3 | 73.2 | 72.2 | met (extracted core) |
 | bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
-| active_current | at most 300 uA | 143.4 | | | met (extracted core) |
-| model_agreement | at most 8 mV | 1.82 | 2.48 | 1.64 | met (model against the extracted core) |
+| active_current | at most 300 uA | 145.9 | | | met (extracted core) |
+| model_agreement | at most 8 mV | 2.57 | 2.94 | 2.42 | met (model against the extracted core) |
 | model_gain (project row) | 0.2475 to 0.2525 | 0.2500 | 0.2500 | 0.2500 | met (block run of the extracted core) |
-| sweep_typical | at most 1 count | 0.21 | | | met (extracted core) |
-| sweep_corners | at most 1 count | 0.21 | 0.21 | 1.0 | met (extracted core), at the limit at fast_hot |
-| fast_bounce (project row) | at most 0.5 dB | 0.33 | 0.57 | 0.38 | pending at slow_cold (extracted core), the same switch as the flatness row |
+| sweep_typical | at most 1 count | 1.0 | | | met (extracted core), at the limit |
+| sweep_corners | at most 1 count | 1.0 | 1.0 | 0.21 | met (extracted core), at the limit at tt and slow_cold |
+| fast_bounce (project row) | at most 0.5 dB | 0.41 | 0.38 | 0.49 | met (extracted core), 0.01 dB to spare at fast_hot |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0, 13.05 ns, 0.076 ns | | | met (stock flow, worse of its slow and fast corners) |
-| input_impedance (stretch) | at least 1 kohm | 1144 | 1114 | 1181 | met (extracted core) |
+| input_impedance (stretch) | at least 1 kohm | 1245 | 1206 | 1290 | met (extracted core) |
 | powerdown_current (stretch) | at most 50 nA | 12.7 | | | met (extracted core) |
 
-The sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 for taps 0 to 56 at tt and slow_cold, and 12, 12, 12, 9, 7, 3, 0 and 0 at fast_hot, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. The comparator's trip point lies within 0.35 mV of held at taps 0, 32 and 63 (make systematic-offset, tt).
+The sweep counts 12, 12, 12, 9, 7, 3, 0 and 0 for taps 0 to 56 at tt and slow_cold, and 12, 12, 12, 9, 6, 3, 0 and 0 at fast_hot, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. At tap 32 two of the twelve samples fall within 1 mV of the tap at node a (the bench's sampling phase is 1.5 degrees from the bounce's zero crossing), so each of them may count either way: 5, 6 and 7 all meet the row. The comparator's trip point lies -0.78, -0.51 and -0.37 mV from held at taps 0, 32 and 63 (make systematic-offset, tt, run by hand on the same design).
 
-Four planted faults are judged. The dummy driven by the wrong phase fails the pedestal row, the sequencer that counts the decision at the tap change fails the logic bench, and the attenuator leg one unit short moves the model's gain to 1/3 and fails the model_gain row (signoff/sampler.toml). The layout's dummy gate on the wrong phase fails LVS (signoff/core.toml). The attenuator-leg fault's entry on the flatness row cannot be judged while that row is open at slow_cold, and it is listed as pending.
+Five planted fault entries are judged, and each is caught. The dummy driven by the wrong phase fails the pedestal row, the sequencer that counts the decision at the tap change fails the logic bench, and the attenuator leg one unit short fails both the flatness row (2.5 to 5.0 dB over the corners) and the model_gain row, where the gain moves to 1/3 (signoff/sampler.toml). The layout's dummy gate on the wrong phase fails LVS (signoff/core.toml).
 
-The drawn core is 39,354 um2 with 1,016 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
+The drawn core is 32,445 um2 with 921 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it. It is empty: every row of the specification and every project row is met.
 
-`signoff run --release` was run once on each configuration, on the same clean clone. Both end in SIGNOFF FAIL, because a release admits no open item. signoff/core.toml fails on the open flatness row alone (DRC, LVS, extraction and its fault pass), and signoff/sampler.toml on the open flatness and fast_bounce rows and the attenuator-leg fault's flatness entry, which cannot be judged while that row is open.
+`signoff run --release` was run on signoff/core.toml on the same clean clone and ends in SIGNOFF PASS. On signoff/sampler.toml no release run has been completed for this design; the last one, on commit 5e828f1, ended in SIGNOFF FAIL on the rows that were open then.
 
 ## Tools
 
@@ -117,22 +117,22 @@ The runs that cover the plan's review are make targets run by hand. They take th
 
 ## CPU time
 
-ngspice CPU time of each bench of signoff/sampler.toml in the last whole run of `.ci/run` on a clean clone with 8 cores, one thread a run, from `make cpu`. The whole of `.ci/run`, both configurations, the planted faults and the Tcl tests included, took 27 minutes there. signoff/core.toml adds under a minute.
+ngspice CPU time of each bench of signoff/sampler.toml in the last whole run of `.ci/run` on a clean clone with 8 cores, one thread a run, from `make cpu`. The whole of `.ci/run`, both configurations, the planted faults and the Tcl tests included, took 23 minutes there (commit d04841b). signoff/core.toml adds under a minute.
 
 | Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
 |---|---|---|---|---|
-| attenuator_ac | 3 | 4 | 1.5 | tt |
-| current | 1 | 146 | 146.0 | tt |
-| decision | 6 | 589 | 100.5 | slow_cold_vcm_0.2 |
-| fast_bounce | 3 | 448 | 173.8 | tt |
+| attenuator_ac | 3 | 3 | 1.3 | slow_cold |
+| current | 1 | 133 | 133.0 | tt |
+| decision | 6 | 708 | 138.2 | tt_vcm_0.2 |
+| fast_bounce | 3 | 635 | 251.3 | tt |
 | flow | 1 | command bench, not timed here | | |
 | logic | 1 | command bench, not timed here | | |
 | model | 3 | command bench, not timed here | | |
-| offset | 30 | 2071 | 74.7 | tt_sample_30 |
-| pedestal | 9 | 706 | 80.3 | fast_hot_vheld_0.4 |
-| startup | 3 | 0 | 0.2 | slow_cold |
-| sweep | 3 | 1654 | 573.1 | tt |
-| wake | 3 | 382 | 131.5 | slow_cold |
+| offset | 30 | 2448 | 124.7 | tt_sample_30 |
+| pedestal | 9 | 801 | 94.6 | fast_hot_vheld_0.4 |
+| startup | 3 | 0 | 0.1 | slow_cold |
+| sweep | 3 | 1745 | 596.1 | fast_hot |
+| wake | 3 | 355 | 132.8 | fast_hot |
 
 The model bench runs eleven ngspice decks of its own at each corner, about 13 minutes of CPU and 5 minutes of wall time a corner. The flow bench takes about 2 minutes on 8 cores, and the logic bench a few seconds.
 

@@ -86,29 +86,30 @@ The stock OpenROAD flow takes the sequencer to a routed block on sg13g2_stdcell 
 
 ## Electrical characteristics
 
-Every figure comes from the whole sign-off run of `.ci/run` on a clean clone (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure comes from the whole sign-off run of `.ci/run` on a clean clone of commit d04841b (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|---|---|
-| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.44 | 1.24 (open) | 0.46 | extracted |
-| Hold pedestal | held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.96 / 0.99 / 0.55 | 0.97 / 0.85 / 0.27 | 0.34 / 1.00 / 0.74 | extracted |
+| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.21 | 0.31 | 0.20 | extracted |
+| Hold pedestal | held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.49 / 0.10 / 0.99 | 0.05 / 0.59 / 1.38 | 0.76 / 0.64 / 0.19 | extracted |
 | Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 1.10 / 1.09 | 1.64 / 1.63 | 0.91 / 0.90 | extracted |
-| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.86 | 1.68 | 2.08 | extracted |
-| Wake-up, pd release to first valid decision | bias start-up included | at most 500 ns | 72.3 | 73.1 | 72.1 | extracted |
+| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 2.02 | 1.76 | 2.17 | extracted |
+| Wake-up, pd release to first valid decision | bias start-up included | at most 500 ns | 72.3 | 73.2 | 72.2 | extracted |
 | Bias current 1 us after a supply ramp | from the zero-current state | at least 1 uA | 10.4 | 6.5 | 16.9 | schematic |
-| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 143.4 | | | extracted |
+| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 145.9 | | | extracted |
 | Power-down current | vddq, attenuator excluded | at most 50 nA (stretch) | 12.7 | | | extracted |
-| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1144 | 1114 | 1181 | extracted |
-| Fast bounce, crest recorded against DC | 150 mV at 500 MHz | at most 0.5 dB (project) | 0.33 | 0.57 (open) | 0.38 | extracted |
-| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 0.21 | 0.21 | 1.0 | extracted, with the sequencer in d_cosim |
-| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 1.82 | 2.48 | 1.64 | model |
+| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1245 | 1206 | 1290 | extracted |
+| Fast bounce, crest recorded against DC | 150 mV at 500 MHz, at the sampler's own sampling instant | at most 0.5 dB (project) | 0.41 | 0.38 | 0.49 | extracted |
+| Sampling instant, lead on the sh midpoint | 150 mV at 500 MHz | none | 27 ps | 53 ps | 18 ps | extracted |
+| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 1.0 | 1.0 | 0.21 | extracted, with the sequencer in d_cosim |
+| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 2.57 | 2.94 | 2.42 | model |
 | Attenuator ratio taken by the model | fitted from 0.8 to 1.6 V | 0.2475 to 0.2525 (project) | 0.2500 | 0.2500 | 0.2500 | extracted block run |
 | Sequencer testbench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | | RTL with the model |
 | Sequencer routing violations, setup and hold slack | stock flow, 50 MHz, 5 percent derate | 0, at least 0 ns | 0, 13.05 ns, 0.076 ns | | | routed, worse of the slow and fast libraries |
 
-The attenuator's flatness and the fast bounce are open at slow_cold with the rail at 1.4 and 1.6 V. There the NMOS switch's resistance doubles with node a at 0.4 V. Three switch sizes and a bootstrapped switch were tried, and none met both the flatness and the 2 mV pedestal once drawn. The offset sigma at slow_cold and fast_hot comes from `make offset-corners`, run by hand with the same bench.
+The flatness is set at slow_cold with the rail at 1.6 V, where node a sits at 0.4 V and the NMOS switch has the least overdrive. The 16 um switch keeps it at 0.31 dB there, and at most 0.38 dB at the crossings of the supply, temperature and passive corners (`make crossings`). The fast bounce row takes the recorded crest at the sampler's own sampling instant, which leads the sh midpoint by the figure in the table; a bounce is asynchronous to the clock, so that lead shifts no recorded value. On the sh midpoint itself the crest reads 0.44, 0.50 and 0.50 dB low. At tap 32 two of the sweep's twelve samples fall within 1 mV of the tap, so 5, 6 and 7 all meet the sweep row. The offset sigma at slow_cold and fast_hot comes from `make offset-corners`, run by hand with the same bench.
 
-The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 1.15, 2.24 and 0.73 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
+The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 1.12, 2.17 and 0.71 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
 
 ## Curves
 
@@ -124,13 +125,13 @@ The decision time from the latch clock edge against the overdrive at vcm 0.2 V (
 
 ![Decision time](decision_time.png)
 
-The full 64-tap distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine (`make distribution`, with the model parameters of the clean-clone sign-off run at tt). Taps 22 to 42 lie within 0.005 of the ideal, and the largest difference is 0.036 at tap 44, at the bounce's edge, where the estimated noise smears the step.
+The full 64-tap distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine (`make distribution`, with the model parameters of the clean-clone sign-off run at tt). Taps 22 to 36 lie within 0.005 of the ideal and taps 38 to 42 within 0.011, and the largest difference is 0.056 at tap 44, at the bounce's edge, where the estimated noise smears the step.
 
 ![Distribution](distribution.png)
 
 ## Layout
 
-The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. It is 39,354 um2 with 1,016 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one row with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays. The latch sits in one row with its tracks balanced, so its trip point lies within 0.35 mV of held.
+The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. It is 32,445 um2 with 921 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one row with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays. The latch sits in one row with its tracks balanced, so its trip point lies within 0.8 mV of held at taps 0, 32 and 63 (`make systematic-offset`, tt).
 
 ![Core layout](core_layout.png)
 
@@ -141,12 +142,12 @@ model/sampler_model.sv is a real-number SystemVerilog model of the analog path f
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | gain | 0.25000 | 0.25000 | 0.25001 |
-| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | -0.17 / -0.21 / 0.22 | -0.21 / -0.10 / 0.49 | 0.54 / -0.16 / 0.08 |
-| offset (mV) | 0.15 | -0.17 | 0.28 |
-| noise, estimate (mV rms) | 1.15 | 2.24 | 0.73 |
-| clk fall to sh fall (ns) | 0.10 | 0.15 | 0.08 |
-| clk fall to lat rise (ns) | 1.31 | 1.48 | 1.33 |
+| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | 0.41 / 1.00 / 1.88 | 0.99 / 1.53 / 2.32 | 0.19 / 0.27 / 1.08 |
+| offset (mV) | -0.62 | -0.86 | -0.49 |
+| noise, estimate (mV rms) | 1.12 | 2.17 | 0.71 |
+| clk fall to sh fall (ns) | 0.10 | 0.14 | 0.07 |
+| clk fall to lat rise (ns) | 1.33 | 1.51 | 1.34 |
 | decision time (ns) | 1.09 | 1.63 | 0.90 |
-| wake time (ns) | 72.3 | 73.1 | 72.1 |
+| wake time (ns) | 72.3 | 73.2 | 72.2 |
 
-The model's pedestal is held after the sample minus gain times the rail, while the pedestal row measures from held in track. The two differ by the small residue that the latch's reset edge leaves on held.
+The model's pedestal is held after the sample minus gain times the rail, while the pedestal row measures from held in track. The two differ by the small residue that the latch's reset edge leaves on held, which keeps held in track 0.8 to 0.9 mV above a quarter of the rail in these runs.

@@ -23,12 +23,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - an 8 um switch (the present one): pedestal -1.3 to +0.95 mV at the three corners, flatness 0.71 dB at slow_cold and 1.6 V;
   - a 16 um switch with the dummy at 7.2 um and at 6 um: flatness within 0.35 dB at every level, but pedestal +0.4 to +5.1 mV and -9.4 to -0.5 mV, so no dummy width brings every corner and held value within 2 mV;
   - a 12 um switch with a 5.1 um dummy: flatness 0.44 dB at 1.6 V and slow_cold, pedestal -2.8 to +1.7 mV.
-  Capacitors from the rail to the joints of the top leg, and a C1 of MIM only, did not reduce the spread between rail levels. A longer switch has a lower threshold but a larger product of channel charge and resistance, so the length stays at 0.13 um. The row stays open at slow_cold with the rail at 1.6 V. A bootstrapped switch is the next step. A trial outside the project, with the switch gate held at node a plus 0.85 VDDQ, kept a 4 um switch within 0.5 dB over the whole rail range at every corner, and a transistor bootstrap with a 3 um switch and a 2 um dummy gave a pedestal of -1.3 to +1.9 mV. Its AC operating point cannot hold the bootstrap capacitor's charge, so the flatness bench must become a transient one first, and the change needs its own review.
+  Capacitors from the rail to the joints of the top leg, and a C1 of MIM only, did not reduce the spread between rail levels. A longer switch has a lower threshold but a larger product of channel charge and resistance, so the length stays at 0.13 um. The row stayed open at slow_cold with the rail at 1.6 V, and a bootstrapped switch was tried next. A trial outside the project, with the switch gate held at node a plus 0.85 VDDQ, kept a 4 um switch within 0.5 dB over the whole rail range at every corner, and a transistor bootstrap with a 3 um switch and a 2 um dummy gave a pedestal of -1.3 to +1.9 mV. Its AC operating point cannot hold the bootstrap capacitor's charge, so the flatness bench must become a transient one first, and the change needs its own review.
 - A bootstrapped switch was then tried as a fourth attempt. Cb of 150 fF charges to vddq in hold and lifts the gate of a 4 um switch to a plus about 0.8 vddq in track, with a cascoded pull-down on shb and the PMOS wells on the top plate. Because the AC operating point leaves Cb empty, the flatness was measured by a transient with seven 2 mV tones from 10 to 500 MHz on the rail after one hold phase, against the DC gain from two operating points. The same transient on the present core reads 1.31 dB at slow_cold and 1.6 V, against 1.25 dB from the AC bench.
   - Added as a schematic to the extracted core, it met the flatness with the gate capacitor at 4 um (0.41 dB at worst) and the pedestal with a 4 um dummy (-1.69 to +1.59 mV).
   - Drawn and extracted, the gate carried 25 fF of wiring, and slow_cold at 1.6 V rose to 0.75 dB at 500 MHz with C1 re-trimmed. A 300 fF Cb brought it to 0.40 dB, and 300 fF with an 8 um switch to 0.19 dB.
   - The drawn version missed the pedestal by far: -5 to -10 mV with the 4 um switch, and -13 to -31 mV with a 6 um switch and 300 fF. The gate's swing is a plus 0.8 vddq, so it couples onto held (0.8 fF in the drawing) by an amount that follows held, and the dummy's channel charge falls as held rises while the bootstrapped switch's stays constant. The pedestal then spreads by 6.7 mV between held values of 0.2 and 0.4 V at fast_hot, which no dummy width brings within 2 mV.
-  The drawn attempt was taken back out. A bootstrapped switch needs a dummy whose charge follows held in the same way, for example a dummy driven from a second bootstrapped phase, and the row stays open until then.
+  The drawn attempt was taken back out. A bootstrapped switch needs a dummy whose charge follows held in the same way, for example a dummy driven from a second bootstrapped phase.
 - A fifth attempt met the row on the extracted core. Two causes were separated first, in scratch runs on the extracted netlist with one element changed at a time:
   - The gain dipped by 0.3 to 0.45 dB near 100 MHz at every level and corner. Each rppd unit's body capacitance sits at its ends, so the joints of the top leg load it. The preamp's input capacitance adds a part that grows with the level: it rises by about 18 fF as held goes from 0.2 to 0.3 V against the 0.3 V threshold, because the held-side device stops following its own source. Replacing the preamp by a fixed 60 fF took that part away, and it is left as it is.
   - The switch resistance with node a at 0.4 V lifts the gain at 500 MHz by up to 1.3 dB at slow_cold.
@@ -36,6 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - The pedestal moves about 0.5 mV for each 0.1 um of a dummy finger. With fingers of 4.5 um it read -0.3 to +1.9 mV over the corners and held values, and with 4.4 um -1.4 to +1.3 mV. The earlier 16 um trial, on the schematic before the core was drawn, had dummies of 6 and 7.2 um, 1.2 um apart.
   - At the crossings the 4.4 um dummy left -2.2 mV at ff with wcs passives, 1.32 V and 125 C (held 0.2 V) and +1.9 mV at ss, 1.08 V and 125 C (held 0.4 V). The clock generator's sh stack was widened from 6 to 12 um, which brought them to -1.6 and +2.0 mV, and the corners to -0.8 to +1.4 mV. A 20 um stack, a weaker shb inverter and a longer track gained nothing more. Within each corner the pedestal rises by about 2 mV from 0.2 to 0.4 V held. With the selected tap next to held instead of at tap 32 it rose by 1 mV less at ss, 1.08 V and 125 C, so part of the rise comes from the preamp's state at the release.
   - An NMOS in an isolated p-well with its body on node a, tried in a scratch run, met the flatness with a 12 um switch (0.25 dB at worst). It was not taken: its held-side junction would couple node a into held during hold unless the body were switched as well, and that switching steps held by the junction's share of the held value.
+- With the 16 um switch the comparator's trip point lies -0.78, -0.51 and -0.37 mV from held at taps 0, 32 and 63 (make systematic-offset, tt), against -0.10, +0.27 and +0.35 mV with the 8 um switch and the plan's budget of 0.5 mV. No row of the specification is set by it: the offset row is a sigma, and the model takes the offset from its own block run (-0.62 mV at tt). It is recorded here as a miss of the plan's budget.
 - The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB.
 - Of the 0.49 dB at fast_hot, about 0.35 dB is already on held after the sample, for a small bounce of 15 mV as well as for 150 mV. With sh held high, so that the S/H tracks throughout, held follows the same bounce within 0.1 dB, and the AC bench puts held 0.10 dB below its DC gain at 500 MHz. The loss therefore comes with the sampling, and neither a faster sh edge, a track of 16 ns instead of 10 ns nor a preamp tail 1.5 times as large reduced it (the larger tail made it 0.40 dB). Its cause is not found, and the row is met with 0.01 dB to spare at fast_hot.
 
@@ -67,7 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The decision time on the extracted core read 2.30, 3.65 and 1.74 ns at tt, slow_cold and fast_hot against 0.77, 1.14 and 0.65 ns on the schematic, and missed the 2 ns row. The latch sat in two rows, its PMOS at the end of the preamp row and its NMOS 36 um further right in the row above, so its tracks ran 35 to 60 um. outa and outb carried about 42 fF each of wiring, 15 fF of it between the two. The whole latch now sits at the end of one row, so every net leaves into one channel. Its tracks are the lowest of the channel, which keeps the Metal4 drops from the devices short, and a vss drop lands on the nearest shield. The drops of a device's gate and drain had run side by side across the channel, and that was most of the coupling between outa and outb (4.4 fF after the move against 15.9 fF). The cross-coupled pairs, the tail and the clock inverter use two fingers with the drain in the middle.
 - In one row the latch's tracks cannot be placed in mirror image. Drops to the upper tracks cross the lower ones, and nside carried 3.8 fF more than pside. The comparator then tripped 8 to 10 mV below held (decision deck, extracted, tt and slow_cold). Symmetrizing the extracted capacitances in a scratch copy of the netlist showed that the pside and nside difference caused about 7 mV of it and outa and outb about 1 mV. The tracks now run in the order outa, pside, nside, outb between two shields, and pside and outa run on past their last drops by 8 and 16 um (the balance lengths in the script). The trip point now lies within 0.13 mV of held at every corner (decision deck, extracted).
 - A timeline of the extracted latch at tt (lat to latb 0.13 ns, pside at 0.4 V after 0.31 ns, setb falling after 1.27 ns, cmp after 1.96 ns) showed 0.7 ns in the SR latch and buffer, whose nets carry about 30 fF of wiring each. The inverters, NAND gates and buffer are now three times the minimum, the tail and clock inverter three times and the cross-coupled pairs twice as wide. The decision time reads 1.23, 1.86 and 1.01 ns at tt, slow_cold and fast_hot (decision, extracted), and the offset sigma of 30 samples 2.22 mV at tt (offset, extracted), against 2.09 mV before.
-- The fast bounce on the extracted core reads 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot. slow_cold misses for the switch reason given under the attenuator, and the row is open.
+- With the 8 um switch the fast bounce on the extracted core read 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot, and slow_cold missed. With the 16 um switch and the crest taken at the sampler's own instant it reads 0.41, 0.38 and 0.49 dB (attenuator and sample-and-hold above).
 - The benches steer the SR latch by the flat net names of the extraction (xlat_q, xlat_qb), because a .nodeset or .ic on a hierarchical name is refused once the core is extracted. The decks therefore run on the extracted core only, and scripts/run_deck.tcl stops if the extraction is missing.
 
 ## Sequencer
@@ -89,20 +90,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted core with the one-row latch and its output stage at 3 um (make crossings).
+Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted core with the 16 um switch, its 8.8 um dummy and the 12 um sh stack (make crossings, commit d04841b).
 
 | Bench | Figure | slow_hot | fast_hot_lv | fast_cold | sf | fs | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| attenuator_ac | flatness_db | 0.559 | 0.497 | 0.365 | 0.421 | 0.454 | 0.750 | 0.380 |
-| attenuator_ac | zin_min_ohm | 1120 | 1181 | 1174 | 1141 | 1147 | 1187 | 1106 |
-| pedestal vheld=0.2 | pedestal_mv | 0.51 | 0.29 | 1.28 | 0.95 | 1.00 | 0.45 | 1.22 |
-| pedestal vheld=0.4 | pedestal_mv | 0.48 | 0.21 | 1.19 | 0.61 | 0.51 | 0.37 | 0.58 |
-| decision vcm=0.2 | decision_ns | 2.034 | 1.389 | 0.792 | 1.203 | 1.257 | 1.842 | 1.013 |
+| attenuator_ac | flatness_db | 0.377 | 0.211 | 0.108 | 0.195 | 0.239 | 0.277 | 0.204 |
+| attenuator_ac | zin_min_ohm | 1213 | 1290 | 1282 | 1241 | 1249 | 1299 | 1197 |
+| pedestal vheld=0.2 | pedestal_mv | 0.24 | 0.68 | 1.29 | 0.35 | 0.69 | 0.69 | 1.63 |
+| pedestal vheld=0.4 | pedestal_mv | 1.96 | 1.20 | 0.11 | 0.99 | 0.96 | 1.53 | 0.19 |
+| decision vcm=0.2 | decision_ns | 1.801 | 1.252 | 0.706 | 1.066 | 1.114 | 1.620 | 0.918 |
 | startup | bias_ua | 11.5 | 15.5 | 9.9 | 10.4 | 10.3 | 8.1 | 13.6 |
-| wake | wake_ns | 74.1 | 72.9 | 71.6 | 72.3 | 72.4 | 73.1 | 72.2 |
+| wake | wake_ns | 74.0 | 72.8 | 71.5 | 72.3 | 72.4 | 73.1 | 72.2 |
 | string | settle_error_mv | 0.43 | 0.09 | 0.04 | 0.11 | 0.09 | 0.37 | 0.10 |
 | string | tap_error_mv | 0.002 | 0.001 | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 |
 
-- The decision took 2.03 ns at ss, 1.08 V and 125 C, over the 2 ns row. The SR latch's inverters and NAND gates were doubled to 6 um and the tail and clock inverter widened by a third, and the same deck at that crossing then read 1.80 ns (scripts/run_deck.tcl slow_hot benches/decision.sp vcm=0.2).
-- The flatness misses at ss, 1.08 V and 125 C (0.56 dB) and at ss with bcs passives (0.75 dB), for the switch resistance that sets it at slow_cold. These stay with the flatness row in signoff/pending.
-- The bias started, the pedestal held and the string settled at every crossing.
+- Every block works and every row is met at every crossing. The flatness is 0.38 dB at worst (ss, 1.08 V, 125 C), and the decision 1.80 ns there.
+- The pedestal is closest to its row at ss, 1.08 V and 125 C with 0.4 V held (1.96 mV) and at ff with wcs passives with 0.2 V held (1.63 mV, negative). With the 6 um sh stack the second read 2.21 mV, which is why the stack was widened (attenuator and sample-and-hold above).
+- With the 8 um switch the decision took 2.03 ns at ss, 1.08 V and 125 C. The SR latch's inverters and NAND gates were doubled to 6 um and the tail and clock inverter widened by a third, and the same deck then read 1.80 ns (scripts/run_deck.tcl slow_hot benches/decision.sp vcm=0.2). The flatness then missed at that crossing (0.56 dB) and at ss with bcs passives (0.75 dB), which the 16 um switch mended.
