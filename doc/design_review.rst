@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - A decision bench that sets the held value to vcm plus or minus 5 mV through the rail gives a real overdrive anywhere from 3 to 7 mV.
      - minor
      - The trip point is found first and the overdrive applied either side of it, with vth through the DAC's worst tap impedance.
-     - The decision bench prints ``trip_mv`` beside ``decision_ns``. In the release run on the clean clone of d04841b the trip point lies -0.38 to +1.38 mV from the set held value, following the pedestal, and the decision time is 1.64 ns at worst (slow_cold, extracted core).
+     - The decision bench prints ``trip_mv`` beside ``decision_ns``. In the clean-clone CI run of caaa475 the trip point lies -0.38 to +1.38 mV from the set held value, following the pedestal, and the decision time is 1.64 ns at worst (slow_cold, extracted core).
    * - R8
      - A 20-cycle wake wait lets a 480 ns wake-up pass the row while tap 0 counts stale decisions.
      - minor
