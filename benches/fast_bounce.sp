@@ -324,14 +324,16 @@ end
 * instant (the switch opens before the midpoint, and held lags node a). The
 * two searches give A and p0, so the crest is taken at the sampler's own
 * instant: x0 = A cos(p0), x30 = A cos(30 - p0).
+* Both differences must come out positive, so a search that left a trip
+* point unset or unparsed withholds the figures.
 if $fail = 0
+  set fail = 1
   let x0 = $trip_bounce - $trip_low
   let x30 = $trip_early - $trip_low
-  if x0 le 0
-    set fail = 1
-  end
-  if x30 le 0
-    set fail = 1
+  if x0 gt 0
+    if x30 gt 0
+      set fail = 0
+    end
   end
 end
 if $fail = 0

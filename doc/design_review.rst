@@ -26,12 +26,12 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The previous sample left 2 to 4 mV on Chold at slow_cold with an 8.5 ns track.
      - serious
      - Track of at least 15 ns. The latch fires 1 to 2 ns after the sample and the S/H returns to track once it has resolved.
-     - ``make settling``: core, bias and clock generator at slow_cold with the bench bounce, printing each of twelve samples' error against rail/4. Errors of 1.68 to 2.04 mV at slow_cold, a spread of 0.36 mV once the common part (pedestal and ratio) is removed. The spread is 0.39 mV at tt and 0.43 mV at fast_hot. These runs were made before the core was drawn and have not been repeated on the extracted core.
+     - ``make settling``: core, bias and clock generator at slow_cold with the bench bounce, printing each of twelve samples' error against rail/4. On the schematic before the core was drawn: errors of 1.68 to 2.04 mV at slow_cold, a spread of 0.36 mV once the common part (pedestal and ratio) is removed, and 0.39 and 0.43 mV at tt and fast_hot. On the extracted core with the 16 um switch (``scripts/run_deck.tcl`` with benches/settling.sp at each corner, after commit d2616f8): spreads of 0.75, 0.51 and 0.34 mV at slow_cold, tt and fast_hot. A least-squares fit of the twelve errors to a constant, the held value and the rail's slope at the sh midpoint leaves 0.11, 0.06 and 0.08 mV: the spread is the sampling instant leading the sh midpoint (74, 47 and 31 ps in that fit), which moves no recorded value of an asynchronous rail. With a bounce that repeats every twelve samples, a residue of the previous sample cannot be told apart from that lead and the gain in this fit, so the fit bounds what is left after both, not the residue alone.
    * - R4
      - A longer switch cannot meet the pedestal row, and a 12 um minimum-length switch leaves near 6 mV at fast_hot with 0.2 V held.
      - serious
      - Minimum-length switch sized for flatness with node a at 0.3 V, sharp sh edge, dummy trimmed to the switch.
-     - Pedestal row at every corner and held value. ``make pedestal-edges`` at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases. The row is met at every corner and held value, 1.19 mV at worst (slow_cold, 0.4 V) on the schematic with the 8 um switch. With the 16 um switch, its 8.8 um dummy and the 12 um sh stack (R12), the extracted core reads 1.38 mV at worst (slow_cold, 0.4 V) in ``signoff sim``, and at the crossings 1.96 mV at worst (ss, 1.08 V, 125 C, 0.4 V). With sh and shb aligned, ``make pedestal-edges`` reads 1.67, 2.48, 3.77 and 4.46 mV for falls of 30, 50, 100 and 150 ps. These aligned-phase figures are from the 8 um switch and were not repeated for the 16 um one. The dummy is trimmed for the clock generator's own shb, which lags sh by one inverter, so the figure with aligned phases is above the row and a change of the clock generator must re-trim the dummy.
+     - Pedestal row at every corner and held value. ``make pedestal-edges`` at fast_hot, 0.2 V held, sh fall of 30 to 150 ps with aligned phases. The row is met at every corner and held value, 1.19 mV at worst (slow_cold, 0.4 V) on the schematic with the 8 um switch. With the 16 um switch, its 8.8 um dummy and the 12 um sh stack (R12), the extracted core reads 1.38 mV at worst (slow_cold, 0.4 V) in ``signoff sim``, and at the crossings 1.96 mV at worst (ss, 1.08 V, 125 C, 0.4 V). With sh and shb aligned, ``make pedestal-edges`` read 1.67, 2.48, 3.77 and 4.46 mV for falls of 30, 50, 100 and 150 ps with the 8 um switch, and reads 4.80, 6.15, 8.07 and 9.00 mV with the 16 um switch on the extracted core (after commit d2616f8): twice the switch moves twice the charge, and the dummy is trimmed against the lagging shb. The dummy is trimmed for the clock generator's own shb, which lags sh by one inverter, so the figure with aligned phases is above the row and a change of the clock generator must re-trim the dummy.
    * - R5
      - A vth step while the S/H holds pulls held by about 4 mV and corrupts the first decision after a tap change.
      - serious
@@ -81,11 +81,11 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - The offset and decision benches fed vth through one resistor and one switch, so the latch kickback became a systematic offset that a model would inherit.
      - serious
      - Both benches move reflo and refhi together through the real string, with every tap line through 2 kohm. The kickback onto held and vth was cut by the smaller neutralization and the string's decoupling.
-     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. ``make systematic-offset`` on the extracted core at tt: -0.78, -0.51 and -0.37 mV at taps 0, 32 and 63 with the 16 um switch, over the budget of 0.5 mV at taps 0 and 32, and -0.10, +0.27 and +0.35 mV with the 8 um switch. The first drawn latch gave -3.57, -3.17 and -3.58 mV, and an intermediate schematic -0.69, -0.31 and -0.86 mV.
+     - ``make kickback`` at tt: held +25.5 to +18.0 mV and vth +31.3 to +7.1 mV as lat rises, vth -46.5 to -6.3 mV as it falls, previous against present circuits on the schematic. On the extracted core with the one-row latch and the 16 um switch (after commit d2616f8): held +11.3 mV and vth +5.0 mV as lat rises, vth -4.5 mV as it falls. ``make systematic-offset`` on the extracted core at tt: -0.78, -0.51 and -0.37 mV at taps 0, 32 and 63 with the 16 um switch, over the budget of 0.5 mV at taps 0 and 32, and -0.10, +0.27 and +0.35 mV with the 8 um switch. The first drawn latch gave -3.57, -3.17 and -3.58 mV, and an intermediate schematic -0.69, -0.31 and -0.86 mV.
    * - R15
      - The preamp gain was 3.4 to 3.8 against the planned 6, and the offset sigma at fast_hot was 2.63 mV against 3 mV.
      - serious
-     - The equalized preamp with sinks, reviewed before it was built (P1 to P4 below). The gain at the latch edge is 4.15, 3.96 and 4.60 at tt, slow_cold and fast_hot (``make preamp-edge``).
+     - The equalized preamp with sinks, reviewed before it was built (P1 to P4 below). The gain at the latch edge was 4.15, 3.96 and 4.60 at tt, slow_cold and fast_hot on the schematic (``make preamp-edge``). On the extracted core with the one-row latch and the 16 um switch it reads 2.72, 2.60 and 3.11, 1.23 to 1.37 ns after the sample (after commit d2616f8): each preamp output carries about 48 fF of device and wiring capacitance there against the 3 fF that the schematic estimated (design notes). The offset row, which the gain serves, is met.
      - Offset row (30 samples at tt in CI) and ``make offset-corners``. On the extracted core with the one-row latch and the 16 um switch 2.02 mV at tt (CI), 1.76 mV at slow_cold and 2.17 mV at fast_hot (``make offset-corners``), within the aim of 2.4 mV at every corner. With the 8 um switch they were 1.86, 1.68 and 2.08 mV. The first drawn latch gave 2.09, 2.02 and 2.08 mV.
    * - R16
      - The wake bench's first expected decision was the SR latch's power-down state, so a decision taken before the bias started counted as right.

@@ -37,7 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - At the crossings the 4.4 um dummy left -2.2 mV at ff with wcs passives, 1.32 V and 125 C (held 0.2 V) and +1.9 mV at ss, 1.08 V and 125 C (held 0.4 V). The clock generator's sh stack was widened from 6 to 12 um, which brought them to -1.6 and +2.0 mV, and the corners to -0.8 to +1.4 mV. A 20 um stack, a weaker shb inverter and a longer track gained nothing more. Within each corner the pedestal rises by about 2 mV from 0.2 to 0.4 V held. With the selected tap next to held instead of at tap 32 it rose by 1 mV less at ss, 1.08 V and 125 C, so part of the rise comes from the preamp's state at the release.
   - An NMOS in an isolated p-well with its body on node a, tried in a scratch run, met the flatness with a 12 um switch (0.25 dB at worst). It was not taken: its held-side junction would couple node a into held during hold unless the body were switched as well, and that switching steps held by the junction's share of the held value.
 - With the 16 um switch the comparator's trip point lies -0.78, -0.51 and -0.37 mV from held at taps 0, 32 and 63 (make systematic-offset, tt), against -0.10, +0.27 and +0.35 mV with the 8 um switch and the plan's budget of 0.5 mV. No row of the specification is set by it: the offset row is a sigma, and the model takes the offset from its own block run (-0.62 mV at tt). It is recorded here as a miss of the plan's budget.
-- The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB.
+- The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB. tests/fast_bounce.test cuts the formula block from the bench and runs it on trip points with a known answer: a crest at 0.9 leading or lagging by 10 degrees (0.915 dB, +55.6 and -55.6 ps), one half on the midpoint (6.02 dB), and an unset, an unparsed or an inverted trip point, each of which withholds the figures.
 - Of the 0.49 dB at fast_hot, about 0.35 dB is already on held after the sample, for a small bounce of 15 mV as well as for 150 mV. With sh held high, so that the S/H tracks throughout, held follows the same bounce within 0.1 dB, and the AC bench puts held 0.10 dB below its DC gain at 500 MHz. The loss therefore comes with the sampling, and neither a faster sh edge, a track of 16 ns instead of 10 ns nor a preamp tail 1.5 times as large reduced it (the larger tail made it 0.40 dB). Its cause is not found, and the row is met with 0.01 dB to spare at fast_hot.
 
 ## Preamplifier and latch
