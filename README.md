@@ -62,7 +62,7 @@ Five planted fault entries are judged, and each is caught. The dummy driven by t
 
 The drawn core is 32,445 um2 with 921 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it. It is empty: every row of the specification and every project row is met.
 
-`signoff run --release` was run on signoff/core.toml on the same clean clone and ends in SIGNOFF PASS. On signoff/sampler.toml no release run has been completed for this design; the last one, on commit 5e828f1, ended in SIGNOFF FAIL on the rows that were open then.
+`signoff run --release` was run on signoff/core.toml on the same clean clone and ends in SIGNOFF PASS. On signoff/sampler.toml it was run on a clean clone of commit b396c2f, which carries the same circuits, after `.ci/run` there: 17 of 17 rows and 4 of 4 faults, SIGNOFF PASS.
 
 ## Tools
 
