@@ -24,8 +24,8 @@ xr2 a vss vss rppd w=1u l=38.5u b=0
 * 6.3 fF, about 0.2 dB at 500 MHz, and the gate's width moves it finely.
 * Twelve units with a 3.6 um gate read 0.48 dB at slow_cold with the rail at
 * 1.6 V, eleven with 3.9 um 0.31 dB, and 1.8 fF more in a trial 0.40 dB.
-* The top plates sit on node a and the bottom plates on the rail, which keeps the bottom plate's
-* capacitance to the substrate off a.
+* The top plates sit on node a and the bottom plates on the rail, which keeps
+* the bottom plate's capacitance to the substrate off a.
 xc1_1 a rail cap_cmim w=2u l=2u
 xc1_2 a rail cap_cmim w=2u l=2u
 xc1_3 a rail cap_cmim w=2u l=2u
