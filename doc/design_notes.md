@@ -87,7 +87,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - The sweep's operating point failed at slow_cold and fell back to a transient one at tt. XSPICE bridges read 0 until the sequencer's first event, so the operating point had pd low and no tap selected, with vth floating on the preamp input. A power-on pulse in the bench now holds pd high through the operating point, as reset does on chip, and the operating point converges by gmin stepping.
 - The settling deck started its least error at 1 mV, so at slow_cold, where every error lies above 1 mV, it reported a spread of 1.04 mV instead of 0.36 mV. The least and greatest errors now start from the first sample, and the comparisons use lt and gt.
-- The fast bounce deck's crest formula checked only that its two differences were not negative. Given an unset or unparsed trip point (a scratch deck of tests/fast_bounce.test), ngspice refused the subtraction, skipped the check and printed recorded_db with no value. The formula now counts as failed until both differences are read and positive, and the test runs those inputs.
+- The fast bounce deck's crest formula marked a failure only when one of its two differences came out zero or negative. Given an unset or unparsed trip point (a scratch deck of tests/fast_bounce.test), ngspice refused the subtraction, skipped the check and printed recorded_db with no value. The formula now counts as failed until both differences are read and positive, and the test runs those inputs.
 
 ## Crossings
 
