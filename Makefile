@@ -15,9 +15,11 @@ $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
 
-# The string is written by its script, so the committed copy must match it.
+# The string and the benches' tap lines are written by one script, so the
+# committed copies must match it.
 netlists:
 	tclsh scripts/dac_netlist.tcl | cmp - circuits/dac.spice
+	tclsh scripts/dac_netlist.tcl lines | cmp - circuits/dac_lines.spice
 
 # Magic exits with status 0 even when its script stops on an error, so the
 # GDS is removed first and must exist afterwards.

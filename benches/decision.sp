@@ -36,135 +36,7 @@ vrefhi refhi_src stair {vbase + vrefhi - vreflo}
 rrefhi refhi_src refhi 10
 
 * TAP LINES
-* The selected line high, each through the 2 kohm of a driving cell
-vtap0 tap0_src 0 {tap == 0 ? vdd : 0}
-rtap0 tap0_src tap0 2k
-vtap1 tap1_src 0 {tap == 1 ? vdd : 0}
-rtap1 tap1_src tap1 2k
-vtap2 tap2_src 0 {tap == 2 ? vdd : 0}
-rtap2 tap2_src tap2 2k
-vtap3 tap3_src 0 {tap == 3 ? vdd : 0}
-rtap3 tap3_src tap3 2k
-vtap4 tap4_src 0 {tap == 4 ? vdd : 0}
-rtap4 tap4_src tap4 2k
-vtap5 tap5_src 0 {tap == 5 ? vdd : 0}
-rtap5 tap5_src tap5 2k
-vtap6 tap6_src 0 {tap == 6 ? vdd : 0}
-rtap6 tap6_src tap6 2k
-vtap7 tap7_src 0 {tap == 7 ? vdd : 0}
-rtap7 tap7_src tap7 2k
-vtap8 tap8_src 0 {tap == 8 ? vdd : 0}
-rtap8 tap8_src tap8 2k
-vtap9 tap9_src 0 {tap == 9 ? vdd : 0}
-rtap9 tap9_src tap9 2k
-vtap10 tap10_src 0 {tap == 10 ? vdd : 0}
-rtap10 tap10_src tap10 2k
-vtap11 tap11_src 0 {tap == 11 ? vdd : 0}
-rtap11 tap11_src tap11 2k
-vtap12 tap12_src 0 {tap == 12 ? vdd : 0}
-rtap12 tap12_src tap12 2k
-vtap13 tap13_src 0 {tap == 13 ? vdd : 0}
-rtap13 tap13_src tap13 2k
-vtap14 tap14_src 0 {tap == 14 ? vdd : 0}
-rtap14 tap14_src tap14 2k
-vtap15 tap15_src 0 {tap == 15 ? vdd : 0}
-rtap15 tap15_src tap15 2k
-vtap16 tap16_src 0 {tap == 16 ? vdd : 0}
-rtap16 tap16_src tap16 2k
-vtap17 tap17_src 0 {tap == 17 ? vdd : 0}
-rtap17 tap17_src tap17 2k
-vtap18 tap18_src 0 {tap == 18 ? vdd : 0}
-rtap18 tap18_src tap18 2k
-vtap19 tap19_src 0 {tap == 19 ? vdd : 0}
-rtap19 tap19_src tap19 2k
-vtap20 tap20_src 0 {tap == 20 ? vdd : 0}
-rtap20 tap20_src tap20 2k
-vtap21 tap21_src 0 {tap == 21 ? vdd : 0}
-rtap21 tap21_src tap21 2k
-vtap22 tap22_src 0 {tap == 22 ? vdd : 0}
-rtap22 tap22_src tap22 2k
-vtap23 tap23_src 0 {tap == 23 ? vdd : 0}
-rtap23 tap23_src tap23 2k
-vtap24 tap24_src 0 {tap == 24 ? vdd : 0}
-rtap24 tap24_src tap24 2k
-vtap25 tap25_src 0 {tap == 25 ? vdd : 0}
-rtap25 tap25_src tap25 2k
-vtap26 tap26_src 0 {tap == 26 ? vdd : 0}
-rtap26 tap26_src tap26 2k
-vtap27 tap27_src 0 {tap == 27 ? vdd : 0}
-rtap27 tap27_src tap27 2k
-vtap28 tap28_src 0 {tap == 28 ? vdd : 0}
-rtap28 tap28_src tap28 2k
-vtap29 tap29_src 0 {tap == 29 ? vdd : 0}
-rtap29 tap29_src tap29 2k
-vtap30 tap30_src 0 {tap == 30 ? vdd : 0}
-rtap30 tap30_src tap30 2k
-vtap31 tap31_src 0 {tap == 31 ? vdd : 0}
-rtap31 tap31_src tap31 2k
-vtap32 tap32_src 0 {tap == 32 ? vdd : 0}
-rtap32 tap32_src tap32 2k
-vtap33 tap33_src 0 {tap == 33 ? vdd : 0}
-rtap33 tap33_src tap33 2k
-vtap34 tap34_src 0 {tap == 34 ? vdd : 0}
-rtap34 tap34_src tap34 2k
-vtap35 tap35_src 0 {tap == 35 ? vdd : 0}
-rtap35 tap35_src tap35 2k
-vtap36 tap36_src 0 {tap == 36 ? vdd : 0}
-rtap36 tap36_src tap36 2k
-vtap37 tap37_src 0 {tap == 37 ? vdd : 0}
-rtap37 tap37_src tap37 2k
-vtap38 tap38_src 0 {tap == 38 ? vdd : 0}
-rtap38 tap38_src tap38 2k
-vtap39 tap39_src 0 {tap == 39 ? vdd : 0}
-rtap39 tap39_src tap39 2k
-vtap40 tap40_src 0 {tap == 40 ? vdd : 0}
-rtap40 tap40_src tap40 2k
-vtap41 tap41_src 0 {tap == 41 ? vdd : 0}
-rtap41 tap41_src tap41 2k
-vtap42 tap42_src 0 {tap == 42 ? vdd : 0}
-rtap42 tap42_src tap42 2k
-vtap43 tap43_src 0 {tap == 43 ? vdd : 0}
-rtap43 tap43_src tap43 2k
-vtap44 tap44_src 0 {tap == 44 ? vdd : 0}
-rtap44 tap44_src tap44 2k
-vtap45 tap45_src 0 {tap == 45 ? vdd : 0}
-rtap45 tap45_src tap45 2k
-vtap46 tap46_src 0 {tap == 46 ? vdd : 0}
-rtap46 tap46_src tap46 2k
-vtap47 tap47_src 0 {tap == 47 ? vdd : 0}
-rtap47 tap47_src tap47 2k
-vtap48 tap48_src 0 {tap == 48 ? vdd : 0}
-rtap48 tap48_src tap48 2k
-vtap49 tap49_src 0 {tap == 49 ? vdd : 0}
-rtap49 tap49_src tap49 2k
-vtap50 tap50_src 0 {tap == 50 ? vdd : 0}
-rtap50 tap50_src tap50 2k
-vtap51 tap51_src 0 {tap == 51 ? vdd : 0}
-rtap51 tap51_src tap51 2k
-vtap52 tap52_src 0 {tap == 52 ? vdd : 0}
-rtap52 tap52_src tap52 2k
-vtap53 tap53_src 0 {tap == 53 ? vdd : 0}
-rtap53 tap53_src tap53 2k
-vtap54 tap54_src 0 {tap == 54 ? vdd : 0}
-rtap54 tap54_src tap54 2k
-vtap55 tap55_src 0 {tap == 55 ? vdd : 0}
-rtap55 tap55_src tap55 2k
-vtap56 tap56_src 0 {tap == 56 ? vdd : 0}
-rtap56 tap56_src tap56 2k
-vtap57 tap57_src 0 {tap == 57 ? vdd : 0}
-rtap57 tap57_src tap57 2k
-vtap58 tap58_src 0 {tap == 58 ? vdd : 0}
-rtap58 tap58_src tap58 2k
-vtap59 tap59_src 0 {tap == 59 ? vdd : 0}
-rtap59 tap59_src tap59 2k
-vtap60 tap60_src 0 {tap == 60 ? vdd : 0}
-rtap60 tap60_src tap60 2k
-vtap61 tap61_src 0 {tap == 61 ? vdd : 0}
-rtap61 tap61_src tap61 2k
-vtap62 tap62_src 0 {tap == 62 ? vdd : 0}
-rtap62 tap62_src tap62 2k
-vtap63 tap63_src 0 {tap == 63 ? vdd : 0}
-rtap63 tap63_src tap63 2k
+.include circuits/dac_lines.spice
 
 .include circuits/sampler.spice
 xdut rail reflo refhi clk pd
