@@ -19,6 +19,9 @@ rclk clk_src clk 50
 vrail rail_src 0 {4 * vtap}
 rrail rail_src rail 10
 
+* The tap number as a node, for the ideal tap in .control
+vtapnumber tapnumber 0 {tap}
+
 * THRESHOLD STAIRCASE
 * reflo and refhi ride together on the staircase, so the selected tap sits at
 * its bench level - 13 mV + k 0.5 mV in cycle k, and cycles 1 to 51 span
@@ -55,7 +58,8 @@ xdut rail reflo refhi clk pd
 
 .control
 save v(cmp) v(xdut.lat) v(xdut.vth) v(xdut.xcore.held) v(vddq) v(xdut.pbias)
-tran 100p 1040n
+save v(reflo) v(refhi) v(rail) v(tapnumber)
+tran 20p 1040n
 let half = 0.5 * v(vddq)[0]
 let fail = 0
 
@@ -96,23 +100,51 @@ end
 
 * OFFSET
 * vth is read settled before the sample, held in hold just before lat rises.
+* The ideal tap from the reference pins and the rail pin are read as well,
+* so that the real-number model can place its own trip point.
 if fail eq 0
+  let tap = v(tapnumber)[0]
   let tk = flip * 20e-9 + 9.9e-9
   let above = -1
   meas tran above find v(xdut.vth) at=$&tk
+  let reflo_above = -1
+  meas tran reflo_above find v(reflo) at=$&tk
+  let refhi_above = -1
+  meas tran refhi_above find v(refhi) at=$&tk
   let tk = tk - 20e-9
   let below = -1
   meas tran below find v(xdut.vth) at=$&tk
+  let reflo_below = -1
+  meas tran reflo_below find v(reflo) at=$&tk
+  let refhi_below = -1
+  meas tran refhi_below find v(refhi) at=$&tk
   let tk = flip * 20e-9 + 5e-9
   let tlat = -1
   meas tran tlat when v(xdut.lat)=$&half rise=1 td=$&tk
   let tk = tlat - 100e-12
   let held = -1
   meas tran held find v(xdut.xcore.held) at=$&tk
+  let rail_edge = -1
+  meas tran rail_edge find v(rail) at=$&tk
   if above lt 0
     let fail = 1
   end
   if below lt 0
+    let fail = 1
+  end
+  if reflo_above lt 0
+    let fail = 1
+  end
+  if refhi_above le reflo_above
+    let fail = 1
+  end
+  if reflo_below lt 0
+    let fail = 1
+  end
+  if refhi_below le reflo_below
+    let fail = 1
+  end
+  if rail_edge lt 0
     let fail = 1
   end
   if tlat lt 0
@@ -125,7 +157,15 @@ end
 
 if fail eq 0
   let offset_mv = (0.5 * (above + below) - held) * 1e3
+  let ideal_above = reflo_above + tap * (refhi_above - reflo_above) / 64
+  let ideal_below = reflo_below + tap * (refhi_below - reflo_below) / 64
+  let trip_mv = 0.5 * (ideal_above + ideal_below) * 1e3
+  let held_mv = held * 1e3
+  let rail_mv = rail_edge * 1e3
   echo "offset_mv = $&offset_mv"
+  echo "trip_mv = $&trip_mv"
+  echo "held_mv = $&held_mv"
+  echo "rail_mv = $&rail_mv"
 else
   echo "offset: bias off or no single flip of cmp in the staircase, figure withheld"
 end
