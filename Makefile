@@ -37,7 +37,9 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
 # MAIN JOB
-sweep: rtl
+# The sequencer runs in d_cosim from its compiled RTL, and signoff extracts
+# the core from its GDS, so both are built first.
+sweep: rtl layout
 	signoff sim $(CONFIG) sweep --corner tt
 
 # TESTS
@@ -95,7 +97,8 @@ systematic-offset: extract
 		echo "tap $$tap: $$(grep 'offset_mv = ' build/decks/offset_tap$$tap.txt)"; \
 	done
 
-# Full 64-tap sweep on the model, with the parameters of the last sign-off run at tt
+# Every tap of the string swept on the model, with the parameters of the last
+# sign-off run at tt. The plot shows taps 16 to 48.
 MODEL_PARAMS ?= build/signoff/sampler/spec/model/tt/sampler_model.params
 
 distribution:
