@@ -23,6 +23,9 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
 }
 set source_params [file normalize [lindex $argv 0]]
 set plot [expr {[llength $argv] == 2 ? [file normalize [lindex $argv 1]] : ""}]
+if {$plot ne "" && [auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not installed, so no plot can be drawn (on Debian: apt-get install gnuplot-nox)"
+}
 if {[catch {model::read_params $source_params} params]} {
     fail $params
 }
@@ -144,7 +147,12 @@ if {$plot ne ""} {
     puts $script "set datafile separator ','"
     puts $script "set xlabel 'Rail (V)'"
     puts $script "set ylabel 'Fraction of samples above the tap'"
-    puts $script "set xrange \[1.0:1.4\]"
+    set low 1.0
+    set high 1.4
+    set first_tap [expr {int(ceil(($low / $arcsine::attenuation - $arcsine::reflo) * 64.0 / ($arcsine::refhi - $arcsine::reflo) - 1e-9))}]
+    set last_tap [expr {int(floor(($high / $arcsine::attenuation - $arcsine::reflo) * 64.0 / ($arcsine::refhi - $arcsine::reflo) + 1e-9))}]
+    puts $script [format "set title 'Real-number model, taps %d to %d of 64 (%.1f to %.1f V on the rail)'" $first_tap $last_tap $low $high]
+    puts $script "set xrange \[$low:$high\]"
     puts $script "set yrange \[-0.02:1.02\]"
     puts $script "set key top right"
     puts $script "set grid"

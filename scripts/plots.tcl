@@ -9,6 +9,10 @@ set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 3}]
 set replot [expr {[lindex $argv 1] eq "replot"}]
 set root [pwd]
 set work [file join $root build plots]
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "plots: gnuplot is not installed, so no plot can be drawn (on Debian: apt-get install gnuplot-nox)"
+    exit 1
+}
 file mkdir $work
 
 proc read_file {path} {
