@@ -65,7 +65,7 @@ preamp-edge: extract
 	for corner in fast_hot tt slow_cold; do tclsh scripts/run_deck.tcl $$corner benches/preamp_edge.sp || exit 1; done
 
 kickback: extract
-	tclsh scripts/run_deck.tcl tt benches/kickback.sp
+	for corner in fast_hot tt slow_cold; do tclsh scripts/run_deck.tcl $$corner benches/kickback.sp || exit 1; done
 
 preamp: extract
 	for corner in fast_hot tt slow_cold; do tclsh scripts/run_deck.tcl $$corner benches/preamp.sp || exit 1; done

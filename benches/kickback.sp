@@ -56,43 +56,78 @@ if t_fall lt t_rise
 end
 
 * KICKS
-* Largest excursion within 0.5 ns of each lat edge, against the level just before it
-let t_before = t_rise - 50p
-let t_after = t_rise + 0.5n
-let held_0 = -1
-let vth_0 = -1
-let held_peak = -1
-let vth_peak = -1
-meas tran held_0 find v(xdut.xcore.held) at=$&t_before
-meas tran vth_0 find v(xdut.vth) at=$&t_before
-meas tran held_peak max v(xdut.xcore.held) from=$&t_rise to=$&t_after
-meas tran vth_peak max v(xdut.vth) from=$&t_rise to=$&t_after
-let t_before = t_fall - 50p
-let t_after = t_fall + 0.5n
-let vth_1 = -1
-let vth_dip = -1
-meas tran vth_1 find v(xdut.vth) at=$&t_before
-meas tran vth_dip min v(xdut.vth) from=$&t_fall to=$&t_after
-if held_0 lt 0
-  let fail = 1
-end
-if vth_0 lt 0
-  let fail = 1
-end
-if vth_1 lt 0
-  let fail = 1
-end
-if vth_dip lt 0
-  let fail = 1
+* Largest excursion of either sign within 0.5 ns of each lat edge, against
+* the level 50 ps before it. At lat fall the S/H already tracks, so held's
+* kick there is the one that the next sample inherits.
+let kicks = vector(4)
+let k = 0
+while k lt 4
+  if k = 0
+    let t_edge = t_rise
+  else
+    let t_edge = t_fall
+  end
+  let t_before = t_edge - 50p
+  let t_after = t_edge + 0.5n
+  let held_0 = -1
+  let held_top = -1
+  let held_bottom = -1
+  let vth_0 = -1
+  let vth_top = -1
+  let vth_bottom = -1
+  meas tran held_0 find v(xdut.xcore.held) at=$&t_before
+  meas tran held_top max v(xdut.xcore.held) from=$&t_edge to=$&t_after
+  meas tran held_bottom min v(xdut.xcore.held) from=$&t_edge to=$&t_after
+  meas tran vth_0 find v(xdut.vth) at=$&t_before
+  meas tran vth_top max v(xdut.vth) from=$&t_edge to=$&t_after
+  meas tran vth_bottom min v(xdut.vth) from=$&t_edge to=$&t_after
+  if held_0 lt 0
+    let fail = 1
+  end
+  if held_top lt 0
+    let fail = 1
+  end
+  if held_bottom lt 0
+    let fail = 1
+  end
+  if vth_0 lt 0
+    let fail = 1
+  end
+  if vth_top lt 0
+    let fail = 1
+  end
+  if vth_bottom lt 0
+    let fail = 1
+  end
+  let up = held_top - held_0
+  let down = held_bottom - held_0
+  if abs(down) gt abs(up)
+    let kicks[k] = down * 1e3
+  else
+    let kicks[k] = up * 1e3
+  end
+  let j = k + 1
+  let up = vth_top - vth_0
+  let down = vth_bottom - vth_0
+  if abs(down) gt abs(up)
+    let kicks[j] = down * 1e3
+  else
+    let kicks[j] = up * 1e3
+  end
+  let k = k + 2
 end
 
 if fail eq 0
-  let kick_held_mv = (held_peak - held_0) * 1e3
-  let kick_vth_mv = (vth_peak - vth_0) * 1e3
-  let kick_vth_fall_mv = (vth_dip - vth_1) * 1e3
+  let kick_held_mv = kicks[0]
+  let kick_vth_mv = kicks[1]
+  let kick_held_fall_mv = kicks[2]
+  let kick_vth_fall_mv = kicks[3]
+  let kick_mv = maximum(abs(kicks))
   echo "kick_held_mv = $&kick_held_mv"
   echo "kick_vth_mv = $&kick_vth_mv"
+  echo "kick_held_fall_mv = $&kick_held_fall_mv"
   echo "kick_vth_fall_mv = $&kick_vth_fall_mv"
+  echo "kick_mv = $&kick_mv"
 else
   echo "kickback: lat edges or nodes not measured, figures withheld"
 end

@@ -27,7 +27,7 @@ xclock clk pd sh shb lat vddq 0 clockgen
 .nodeset v(xcore.xlat_q)=0 v(xcore.xlat_qb)={vdd}
 
 .control
-save v(xcore.held) v(rail) v(sh) v(lat) v(vddq)
+save v(xcore.held) v(rail_src) v(sh) v(lat) v(vddq)
 tran 20p 560n
 rusage time
 let half = v(vddq)[0] / 2
@@ -35,9 +35,11 @@ set fail = 0
 
 * SAMPLES
 * Error of each held sample against rail/4 at its sampling instant, for the
-* twelve phases after the bias has settled. held is read 100 ps before lat
-* rises, before any kickback from the latch. The spread removes the pedestal
-* and the ratio error and leaves what the previous sample left behind.
+* twelve phases after the bias has settled. The rail is read at its source,
+* because the pin carries the drop of the attenuator's current in the 10 ohm.
+* held is read 100 ps before lat rises, before any kickback from the latch.
+* The spread removes the pedestal and the ratio error and leaves what the
+* previous sample left behind.
 let errors = vector(12)
 let k = 0
 while k lt 12
@@ -62,7 +64,7 @@ while k lt 12
   let t_hold = t_latch - 100p
   let v_rail = -1
   let v_held = -1
-  meas tran v_rail find v(rail) at=$&t_sample
+  meas tran v_rail find v(rail_src) at=$&t_sample
   meas tran v_held find v(xcore.held) at=$&t_hold
   if v_rail lt 0
     set fail = 1
