@@ -50,7 +50,7 @@ xdut rail reflo refhi clk pd
 .nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
-save v(cmp) v(rail) v(vddq) v(xdut.pbias)
+save v(cmp) v(rail) v(vddq) v(xdut.pbias) v(reflo) v(refhi)
 set fail = 0
 
 * TRIP SEARCH
@@ -126,6 +126,10 @@ end
 if $fail = 0
   let trip_mv = $trip * 1e3
   echo "trip_offset_mv = $&trip_mv"
+  let reflo_v = v(reflo)[0]
+  let refhi_v = v(refhi)[0]
+  print reflo_v
+  print refhi_v
 else
   echo "path: bias off, or no single flip in a staircase, figures withheld"
 end

@@ -24,10 +24,11 @@ vtapnumber tapnumber 0 {tap}
 
 * THRESHOLD STAIRCASE
 * reflo and refhi ride together on the staircase, so the selected tap sits at
-* its bench level - 13 mV + k 0.5 mV in cycle k, and cycles 1 to 51 span
-* 12.5 mV either side, near five sigma of the offset. Each step lands 0.5 ns
-* after the rising clk edge, while the S/H tracks.
-.param sbase=-13e-3 sstep=0.5e-3
+* its bench level plus sbase + k sstep in cycle k. Cycles 1 to 51 span 12.5 mV
+* either side, near five sigma of the offset. Each step lands 0.5 ns after
+* the rising clk edge, while the S/H tracks.
+.param sbase=-13e-3
+.param sstep=0.5e-3
 bstair stair 0 v = {sbase} + {sstep} * max(0, floor((time - 20.5n) / 20n)
 + + min(1, ((time - 20.5n) / 20n - floor((time - 20.5n) / 20n)) * 200))
 vreflo reflo_src stair {vreflo}

@@ -20,7 +20,7 @@ module sampler_model #(
     real pedestal_low;      // held - a at held 0.2 V, volts
     real pedestal_mid;      // at 0.3 V
     real pedestal_high;     // at 0.4 V
-    real offset;            // trip point minus held, volts
+    real offset;            // trip point minus a minus pedestal(a), volts
     real noise;             // input-referred rms, volts (an estimate)
     real sample_delay;      // clk fall to sh fall, ns
     real lat_delay;         // clk fall to lat rise, ns
@@ -73,8 +73,8 @@ module sampler_model #(
     // left on the hold capacitor, kickback and supply noise.
 
     // Parabola through the pedestals at held 0.2, 0.3 and 0.4 V. Each is held
-    // after the sample minus gain times the rail, so it also carries what the
-    // latch's reset edge leaves on held in track.
+    // 100 ps before lat rises minus gain times the rail, so it also carries
+    // what the latch's edges leave on held in track and the droop in hold.
     function automatic real pedestal(input real v);
         real x;
         x = (v - 0.3) / 0.1;

@@ -8,6 +8,9 @@ proc fail {message} {
 
 # SETTINGS
 set jobs 3
+if {[info exists env(MODEL_JOBS)]} {
+    set jobs $env(MODEL_JOBS)
+}
 set taps {8 32 56}
 set model_step 0.5e-3           ;# rail staircase on the model, V
 set model_span 40e-3            ;# either side of the transistors' point
@@ -29,16 +32,22 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
 # BLOCK RUNS
 # Each run is a name, a deck and the parameters that the deck takes from its
 # row or its search. The attenuator runs first, because the other decks place
-# their rail or string around the held value that its gain gives.
+# their rail or string around the held value that its gain gives. The longest
+# runs start first.
 proc block_runs {gain resistance} {
     global taps
     set runs {}
+    # Without mismatch the trip point lies within a few mV of the tap, so a
+    # finer staircase of half the span serves.
+    foreach tap $taps {
+        lappend runs [list offset_$tap benches/offset.sp [list tap $tap sbase -6.5e-3 sstep 0.25e-3]]
+    }
     foreach tap $taps {
         set vtap [expr {0.2 + $tap * 0.2 / 64.0}]
         lappend runs [list path_$tap benches/model_path.sp [list tap $tap vcenter [expr {$vtap / $gain}]]]
     }
     foreach held {0.2 0.3 0.4} {
-        lappend runs [list pedestal_$held benches/pedestal.sp [list vheld $held]]
+        lappend runs [list pedestal_$held benches/model_pedestal.sp [list vheld $held]]
     }
     # The decision bench puts the rail at four times vcm and, by default, tap 32
     # at vcm. The string is moved to where held will sit.
@@ -174,29 +183,26 @@ if {[catch {
 } message]} {
     fail "attenuator at $corner: $message"
 }
-set runs [block_runs $gain $resistance]
-foreach entry $runs {
-    if {[lindex $entry 0] eq "decision"} {
-        set decision_params [lindex $entry 2]
-    }
-}
-run_all $runs
+run_all [block_runs $gain $resistance]
 
 # PARAMETERS
 if {[catch {
     set params [dict create]
     dict set params gain $gain
 
-    # The pedestal bench drives the rail with four times the held value through
-    # 10 ohm, into the attenuator's own resistance.
+    # Pedestal and offset are both taken at the latch edge. The offset is the
+    # mean over the taps of each threshold run's trip point minus the gain
+    # times the rail and the model's pedestal there, so it carries the
+    # comparator's offset, the string's tap error and what the pedestal
+    # parabola misses.
     foreach held {0.2 0.3 0.4} key {low mid high} {
-        set node_a [expr {[dict get $params gain] * 4.0 * $held * $resistance / ($resistance + 10.0)}]
-        dict set params pedestal_${key}_mv [model::pedestal_mv [dict get $figures pedestal_$held] $node_a pedestal_$held]
+        dict set params pedestal_${key}_mv [model::edge_pedestal_mv [dict get $figures pedestal_$held] $gain pedestal_$held]
     }
-    # The bench prints the trip point as vcm plus its search's shift, and the
-    # string was moved from vcm to the expected held value.
-    set trip_mv [expr {[from decision trip_mv] + ([dict get $decision_params vbase] + 0.1 - 0.3) * 1e3}]
-    dict set params offset_mv [expr {$trip_mv - [from decision held_mv]}]
+    set offsets [dict create]
+    foreach tap $taps {
+        dict set offsets $tap [model::edge_offset_mv [dict get $figures offset_$tap] $gain $params offset_$tap]
+    }
+    dict set params offset_mv [expr {[tcl::mathop::+ {*}[dict values $offsets]] / [dict size $offsets]}]
     dict set params decision_ns [from decision decision_ns]
     dict set params sample_delay_ns [from clock sample_delay_ns]
     dict set params lat_delay_ns [from clock lat_delay_ns]
@@ -226,14 +232,29 @@ if {[catch {
 
 # TRANSISTORS' 50 PERCENT POINTS
 set transistors [dict create]
+set references [dict create]
 foreach tap $taps {
     if {[catch {
         from path_$tap trip_offset_mv
         lassign [model::transistor_staircase [dict get $figures path_$tap] path_$tap] levels fractions
         dict set transistors $tap [model::point50 $levels $fractions]
+        dict set references $tap [list [from path_$tap reflo_v] [from path_$tap refhi_v]]
     } message]} {
         fail "transistor staircase at tap $tap, $corner: $message"
     }
+}
+
+# Every path run drives the same references, so the first one's serve.
+if {[catch {
+    lassign [dict get $references [lindex $taps 0]] reflo refhi
+    dict for {tap pair} $references {
+        if {$pair ne [list $reflo $refhi]} {
+            error "tap $tap ran with references $pair against $reflo $refhi"
+        }
+    }
+    lassign [model::trip_error_mv $transistors $reflo $refhi] trip_error trip_error_tap
+} message]} {
+    fail "trip error at $corner: $message"
 }
 
 # MODEL'S 50 PERCENT POINTS
@@ -278,9 +299,18 @@ puts [format "noise_preamp_nv = %.4g" [expr {$preamp_floor * 1e9}]]
 puts [format "noise_latch_nv = %.4g" [expr {$latch_floor * 1e9}]]
 puts [format "noise_bandwidth_mhz = %.4g" [expr {$bandwidth * 1e-6}]]
 foreach tap $taps {
+    puts [format "offset_tap%d_mv = %.4f" $tap [dict get $offsets $tap]]
+}
+foreach tap $taps {
     puts [format "v50_transistors_tap%d = %.6f" $tap [dict get $transistors $tap]]
     puts [format "v50_model_tap%d = %.6f" $tap [dict get $model $tap]]
 }
 puts [format "v50_worst_tap = %d" $worst_tap]
 puts [format "v50_error_mv = %.4f" $v50_error]
+foreach tap $taps {
+    lassign [model::trip_error_mv [dict create $tap [dict get $transistors $tap]] $reflo $refhi] -> -> signed
+    puts [format "trip_error_tap%d_mv = %.4f" $tap $signed]
+}
+puts [format "trip_error_tap = %d" $trip_error_tap]
+puts [format "trip_error_mv = %.4f" $trip_error]
 puts stderr "model: $corner done in [expr {[clock seconds] - $started}] s"

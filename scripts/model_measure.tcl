@@ -53,19 +53,41 @@ proc model::figure {figures name {source run}} {
     return [dict get $figures $name]
 }
 
-# Held after the sample minus node a, in mV, with node a given in volts as the
-# model has it, the gain times the rail. This differs from the pedestal row,
-# which takes held in track as its reference: it also carries what the latch's
-# reset edge leaves on held in track. The bench's own figure, the magnitude of
-# held after minus held before, must agree with its two readings.
-proc model::pedestal_mv {figures node_a {source pedestal}} {
-    set before [figure $figures v_before $source]
-    set after [figure $figures v_after $source]
-    set magnitude [figure $figures pedestal_mv $source]
-    if {abs(abs($after - $before) * 1e3 - $magnitude) > 1e-3 * max(1.0, $magnitude)} {
-        error "$source: held readings differ by [format %.4f [expr {($after - $before) * 1e3}]] mV against pedestal_mv $magnitude"
+# PEDESTAL AND OFFSET
+# Both are read at the latch edge, 100 ps before lat rises, where the
+# comparator reads held. Node a is the gain times the rail pin.
+
+# held minus the gain times the rail, in mV, from a run that printed both in mV
+proc model::edge_pedestal_mv {figures gain {source pedestal}} {
+    set held [figure $figures held_mv $source]
+    set rail [figure $figures rail_mv $source]
+    if {!($gain > 0.0)} {
+        error "$source: gain $gain must be positive"
     }
-    return [expr {($after - $node_a) * 1e3}]
+    return [expr {$held - $gain * $rail}]
+}
+
+# The model's pedestal at node a in volts, in mV: the parabola through the
+# pedestals at held 0.2, 0.3 and 0.4 V that sampler_model.sv uses.
+proc model::pedestal_at {params node_a} {
+    foreach key {low mid high} {
+        set $key [dict get $params pedestal_${key}_mv]
+    }
+    set x [expr {($node_a - 0.3) / 0.1}]
+    return [expr {$mid + $x * ($high - $low) / 2.0 + $x * $x * (($high + $low) / 2.0 - $mid)}]
+}
+
+# The trip point of the threshold staircase (the ideal tap from the reference
+# pins) minus the gain times the rail and minus the model's pedestal there, in
+# mV. The model trips exactly where this run did when given this offset.
+proc model::edge_offset_mv {figures gain params {source offset}} {
+    set trip [figure $figures trip_mv $source]
+    set rail [figure $figures rail_mv $source]
+    if {!($gain > 0.0)} {
+        error "$source: gain $gain must be positive"
+    }
+    set node_a [expr {$gain * $rail}]
+    return [expr {$trip - $node_a - [pedestal_at $params [expr {$node_a * 1e-3}]]}]
 }
 
 # STAIRCASE
@@ -187,6 +209,42 @@ proc model::worst_error_mv {model transistors} {
         }
     }
     return [list $worst $worst_tap]
+}
+
+# The transistors' 50 percent points against the ideal tap on the rail, four
+# times reflo + k (refhi - reflo) / 64, in mV. transistors is a dict of tap to
+# rail level in volts. Returns {magnitude tap signed} for the worst tap.
+proc model::trip_error_mv {transistors reflo refhi} {
+    if {[dict size $transistors] == 0} {
+        error "no tap to compare"
+    }
+    foreach value [list $reflo $refhi] {
+        if {![is_number $value]} {
+            error "reference '$value' is not a number"
+        }
+    }
+    if {!($refhi > $reflo)} {
+        error "refhi $refhi does not lie above reflo $reflo"
+    }
+    set worst -1.0
+    set worst_tap ""
+    set worst_signed 0.0
+    dict for {tap point} $transistors {
+        if {![string is integer -strict $tap] || $tap < 0 || $tap > 63} {
+            error "tap '$tap' is not one of 0 to 63"
+        }
+        if {![is_number $point]} {
+            error "tap $tap trips at '$point'"
+        }
+        set ideal [expr {4.0 * ($reflo + $tap * ($refhi - $reflo) / 64.0)}]
+        set signed [expr {($point - $ideal) * 1e3}]
+        if {abs($signed) > $worst} {
+            set worst [expr {abs($signed)}]
+            set worst_tap $tap
+            set worst_signed $signed
+        }
+    }
+    return [list $worst $worst_tap $worst_signed]
 }
 
 # NOISE ESTIMATE

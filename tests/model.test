@@ -96,27 +96,83 @@ test figure-missing {a figure the run did not print} -body {
     refused {model::figure [model::read_log [read_case pedestal_no_after.log]] v_after pedestal}
 } -result {1 {pedestal printed no v_after}}
 
-# PEDESTAL
+# PEDESTAL AND OFFSET AT THE LATCH EDGE
 
-test pedestal-signed {held after the sample below node a gives a negative pedestal} -body {
-    set figures [model::read_log [read_case pedestal_run.log]]
-    format %.4f [model::pedestal_mv $figures 0.299925]
-} -result -0.2193
+set pedestals {pedestal_low_mv 1.0 pedestal_mid_mv 1.5 pedestal_high_mv 2.4}
 
-test pedestal-above {held above node a gives a positive pedestal} -body {
-    set figures [model::read_log [read_case pedestal_run.log]]
-    format %.4f [model::pedestal_mv $figures 0.2990]
-} -result 0.7057
+test edge-pedestal-below {held below the gain times the rail gives a negative pedestal} -body {
+    set figures [model::read_log [read_case edge_pedestal_run.log]]
+    format %.4f [model::edge_pedestal_mv $figures 0.25]
+} -result -1.5000
 
-test pedestal-mismatch {the bench's magnitude disagrees with its readings} -body {
-    set figures [model::read_log [read_case pedestal_mismatch.log]]
-    lindex [refused {model::pedestal_mv $figures 0.3}] 0
+test edge-pedestal-gain {the gain scales the rail, not held} -body {
+    set figures [model::read_log [read_case edge_pedestal_run.log]]
+    format %.4f [model::edge_pedestal_mv $figures 0.24]
+} -result 10.5000
+
+test edge-pedestal-withheld {a run that withheld its figures} -body {
+    set figures [model::read_log [read_case edge_pedestal_withheld.log]]
+    refused {model::edge_pedestal_mv $figures 0.25 pedestal_0.3}
+} -result {1 {pedestal_0.3 printed no held_mv}}
+
+test edge-pedestal-no-gain {a gain of zero is refused} -body {
+    set figures [model::read_log [read_case edge_pedestal_run.log]]
+    lindex [refused {model::edge_pedestal_mv $figures 0}] 0
 } -result 1
 
-test pedestal-missing {the held reading after the sample is missing} -body {
-    set figures [model::read_log [read_case pedestal_no_after.log]]
-    refused {model::pedestal_mv $figures 0.3}
-} -result {1 {pedestal printed no v_after}}
+test pedestal-at-points {the parabola passes through its three pedestals} -body {
+    lmap node_a {0.2 0.3 0.4} {format %.4f [model::pedestal_at $pedestals $node_a]}
+} -result {1.0000 1.5000 2.4000}
+
+test pedestal-at-between {three quarters of the way to the high point} -body {
+    format %.4f [model::pedestal_at $pedestals 0.375]
+} -result 2.1375
+
+test pedestal-at-below {a quarter of the way to the low point} -body {
+    format %.4f [model::pedestal_at $pedestals 0.275]
+} -result 1.3375
+
+test pedestal-at-model {the parabola matches the one in sampler_model.sv} -body {
+    set folder [file join $root build tests model pedestal]
+    file mkdir $folder
+    file copy -force [case params_ok.params] [file join $folder sampler_model.params]
+    exec iverilog -g2012 -o [file join $folder pedestal.vvp] -s pedestal_tb \
+        [file join $root model sampler_model.sv] [case pedestal_tb.sv] 2>@1
+    set output [exec sh -c "cd '$folder' && exec vvp -n pedestal.vvp"]
+    if {![regexp -line {^pedestal (\S+) (\S+) (\S+)$} $output -> low mid high]} {
+        error "the model printed no pedestal line: $output"
+    }
+    set params [model::read_params [case params_ok.params]]
+    set differences {}
+    foreach node_a {0.225 0.3 0.375} model [list $low $mid $high] {
+        lappend differences [expr {abs([model::pedestal_at $params $node_a] - $model) < 1e-6}]
+    }
+    list $differences [format %.4f $high]
+} -result {{1 1 1} -0.0511}
+
+test edge-offset-run {trip point minus the gain times the rail minus the pedestal there} -body {
+    set figures [model::read_log [read_case offset_run.log]]
+    format %.4f [model::edge_offset_mv $figures 0.25 {pedestal_low_mv 1.5 pedestal_mid_mv 1.5 pedestal_high_mv 1.5}]
+} -result -0.6775
+
+test edge-offset-high-tap {the pedestal is taken at node a, here 0.375 V} -body {
+    set figures {trip_mv 377.0 rail_mv 1500.0}
+    format %.4f [model::edge_offset_mv $figures 0.25 $pedestals]
+} -result -0.1375
+
+test edge-offset-positive {a trip point above held gives a positive offset} -body {
+    set figures {trip_mv 303.0 rail_mv 1200.0}
+    format %.4f [model::edge_offset_mv $figures 0.25 $pedestals]
+} -result 1.5000
+
+test edge-offset-no-rail {the rail pin was not printed} -body {
+    set figures [model::read_log [read_case offset_no_rail.log]]
+    refused {model::edge_offset_mv $figures 0.25 $pedestals offset_8}
+} -result {1 {offset_8 printed no rail_mv}}
+
+test edge-offset-garbled {a held value that is not a number fails the log} -body {
+    lindex [refused {model::read_log [read_case offset_garbled.log] offset_garbled.log}] 0
+} -result 1
 
 # STAIRCASES
 
@@ -168,6 +224,49 @@ test worst-last-tap {the largest difference at the last tap, model below} -body 
 test worst-taps-differ {a tap that only the model has} -body {
     lindex [refused {model::worst_error_mv {8 0.9 32 1.2} {8 0.9 56 1.5}}] 0
 } -result 1
+
+# TRIP ERROR
+
+test trip-error-first-tap {the worst tap first, transistors above the ideal} -body {
+    lassign [model::trip_error_mv {8 0.9020 32 1.2010 56 1.5005} 0.2 0.4] error tap signed
+    list [format %.4f $error] $tap [format %.4f $signed]
+} -result {2.0000 8 2.0000}
+
+test trip-error-last-tap {the worst tap last, transistors below the ideal} -body {
+    lassign [model::trip_error_mv {8 0.9005 32 1.2010 56 1.4970} 0.2 0.4] error tap signed
+    list [format %.4f $error] $tap [format %.4f $signed]
+} -result {3.0000 56 -3.0000}
+
+test trip-error-references {the ideal tap is four times reflo plus k of 64 steps} -body {
+    lassign [model::trip_error_mv {8 0.6040 32 1.2000 56 1.7980} 0.1 0.5] error tap signed
+    list [format %.4f $error] $tap [format %.4f $signed]
+} -result {4.0000 8 4.0000}
+
+test trip-error-from-log {references as the path deck prints them} -body {
+    set figures [model::read_log [read_case path_run.log]]
+    lassign [model::trip_error_mv {32 1.19695} [dict get $figures reflo_v] [dict get $figures refhi_v]] error tap
+    list [format %.4f $error] $tap
+} -result {3.0500 32}
+
+test trip-error-empty {no tap at all} -body {
+    refused {model::trip_error_mv {} 0.2 0.4}
+} -result {1 {no tap to compare}}
+
+test trip-error-garbled-reference {a reference that is not a number} -body {
+    refused {model::trip_error_mv {32 1.2} 0.2x 0.4}
+} -result {1 {reference '0.2x' is not a number}}
+
+test trip-error-swapped-references {refhi below reflo} -body {
+    lindex [refused {model::trip_error_mv {32 1.2} 0.4 0.2}] 0
+} -result 1
+
+test trip-error-garbled-tap {a tap that is not a number} -body {
+    refused {model::trip_error_mv {eight 0.9 32 1.2} 0.2 0.4}
+} -result {1 {tap 'eight' is not one of 0 to 63}}
+
+test trip-error-garbled-point {a trip point that is not a number} -body {
+    refused {model::trip_error_mv {8 0.9 32 nan} 0.2 0.4}
+} -result {1 {tap 32 trips at 'nan'}}
 
 # NOISE ESTIMATE
 
