@@ -72,9 +72,10 @@ module sampler_model #(
     // Not modelled: the attenuator's frequency response, the previous sample
     // left on the hold capacitor, kickback and supply noise.
 
-    // Parabola through the pedestals at held 0.2, 0.3 and 0.4 V. Each is held
-    // 100 ps before lat rises minus gain times the rail, so it also carries
-    // what the latch's edges leave on held in track and the droop in hold.
+    // Parabola through the pedestals at held 0.2, 0.3 and 0.4 V. The model
+    // bench fits it to held 100 ps before lat rises minus gain times the rail,
+    // at the trip points of taps 8, 32 and 56, so it also carries what the
+    // latch's edges leave on held near a decision.
     function automatic real pedestal(input real v);
         real x;
         x = (v - 0.3) / 0.1;

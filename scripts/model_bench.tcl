@@ -7,8 +7,11 @@ proc fail {message} {
 }
 
 # SETTINGS
-set jobs 3
+set jobs 3                      ;# ngspice runs at once, MODEL_JOBS on a shared machine
 if {[info exists env(MODEL_JOBS)]} {
+    if {![string is integer -strict $env(MODEL_JOBS)] || $env(MODEL_JOBS) < 1} {
+        fail "MODEL_JOBS is '$env(MODEL_JOBS)', not a count"
+    }
     set jobs $env(MODEL_JOBS)
 }
 set taps {8 32 56}
@@ -45,9 +48,6 @@ proc block_runs {gain resistance} {
     foreach tap $taps {
         set vtap [expr {0.2 + $tap * 0.2 / 64.0}]
         lappend runs [list path_$tap benches/model_path.sp [list tap $tap vcenter [expr {$vtap / $gain}]]]
-    }
-    foreach held {0.2 0.3 0.4} {
-        lappend runs [list pedestal_$held benches/model_pedestal.sp [list vheld $held]]
     }
     # The decision bench puts the rail at four times vcm and, by default, tap 32
     # at vcm. The string is moved to where held will sit.
@@ -190,14 +190,24 @@ if {[catch {
     set params [dict create]
     dict set params gain $gain
 
-    # Pedestal and offset are both taken at the latch edge. The offset is the
-    # mean over the taps of each threshold run's trip point minus the gain
-    # times the rail and the model's pedestal there, so it carries the
-    # comparator's offset, the string's tap error and what the pedestal
-    # parabola misses.
-    foreach held {0.2 0.3 0.4} key {low mid high} {
-        dict set params pedestal_${key}_mv [model::edge_pedestal_mv [dict get $figures pedestal_$held] $gain pedestal_$held]
+    # Pedestal and offset both come from the threshold runs at their trip
+    # points, read at the latch edge. The pedestal is held minus the gain times
+    # the rail, and the parabola through the three taps is handed to the model
+    # at held 0.2, 0.3 and 0.4 V. The latch's kicks on held follow its
+    # decisions, so a pedestal taken with held far from the selected tap does
+    # not hold at the trip point: with tap 32 selected and held at 0.375 V the
+    # extracted core read 0.55 mV more than at tap 56's trip point (tt). The
+    # offset is the mean over the taps of the trip point minus the gain times
+    # the rail and the pedestal, so it carries the comparator's offset and the
+    # string's tap error.
+    set points {}
+    set pedestals [dict create]
+    foreach tap $taps {
+        set run [dict get $figures offset_$tap]
+        dict set pedestals $tap [model::edge_pedestal_mv $run $gain offset_$tap]
+        lappend points [list [expr {$gain * [model::figure $run rail_mv offset_$tap] * 1e-3}] [dict get $pedestals $tap]]
     }
+    set params [dict merge $params [model::pedestal_fit $points]]
     set offsets [dict create]
     foreach tap $taps {
         dict set offsets $tap [model::edge_offset_mv [dict get $figures offset_$tap] $gain $params offset_$tap]
@@ -298,6 +308,9 @@ puts [format "attenuator_gain = %.6g" [dict get $params gain]]
 puts [format "noise_preamp_nv = %.4g" [expr {$preamp_floor * 1e9}]]
 puts [format "noise_latch_nv = %.4g" [expr {$latch_floor * 1e9}]]
 puts [format "noise_bandwidth_mhz = %.4g" [expr {$bandwidth * 1e-6}]]
+foreach tap $taps {
+    puts [format "pedestal_tap%d_mv = %.4f" $tap [dict get $pedestals $tap]]
+}
 foreach tap $taps {
     puts [format "offset_tap%d_mv = %.4f" $tap [dict get $offsets $tap]]
 }

@@ -77,6 +77,43 @@ proc model::pedestal_at {params node_a} {
     return [expr {$mid + $x * ($high - $low) / 2.0 + $x * $x * (($high + $low) / 2.0 - $mid)}]
 }
 
+# Fits the model's parabola to three pedestals measured anywhere in the range.
+# points is a list of {node_a pedestal_mv} pairs, node a in volts. Returns the
+# parameters pedestal_low_mv, pedestal_mid_mv and pedestal_high_mv, the same
+# parabola's values at held 0.2, 0.3 and 0.4 V.
+proc model::pedestal_fit {points} {
+    if {[llength $points] != 3} {
+        error "a pedestal fit needs three points, not [llength $points]"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![is_number [lindex $point 0]] || ![is_number [lindex $point 1]]} {
+            error "pedestal point '$point' is not a node a and a pedestal"
+        }
+    }
+    foreach first {0 0 1} second {1 2 2} {
+        if {abs([lindex $points $first 0] - [lindex $points $second 0]) < 10e-3} {
+            error "pedestal points at [lindex $points $first 0] and [lindex $points $second 0] V lie too close for a fit"
+        }
+    }
+    set params [dict create]
+    foreach key {low mid high} node_a {0.2 0.3 0.4} {
+        set value 0.0
+        foreach point $points {
+            lassign $point here pedestal
+            set weight 1.0
+            foreach other $points {
+                set there [lindex $other 0]
+                if {$other ne $point} {
+                    set weight [expr {$weight * ($node_a - $there) / ($here - $there)}]
+                }
+            }
+            set value [expr {$value + $weight * $pedestal}]
+        }
+        dict set params pedestal_${key}_mv $value
+    }
+    return $params
+}
+
 # The trip point of the threshold staircase (the ideal tap from the reference
 # pins) minus the gain times the rail and minus the model's pedestal there, in
 # mV. The model trips exactly where this run did when given this offset.

@@ -112,8 +112,8 @@ test edge-pedestal-gain {the gain scales the rail, not held} -body {
 
 test edge-pedestal-withheld {a run that withheld its figures} -body {
     set figures [model::read_log [read_case edge_pedestal_withheld.log]]
-    refused {model::edge_pedestal_mv $figures 0.25 pedestal_0.3}
-} -result {1 {pedestal_0.3 printed no held_mv}}
+    refused {model::edge_pedestal_mv $figures 0.25 offset_32}
+} -result {1 {offset_32 printed no held_mv}}
 
 test edge-pedestal-no-gain {a gain of zero is refused} -body {
     set figures [model::read_log [read_case edge_pedestal_run.log]]
@@ -131,6 +131,39 @@ test pedestal-at-between {three quarters of the way to the high point} -body {
 test pedestal-at-below {a quarter of the way to the low point} -body {
     format %.4f [model::pedestal_at $pedestals 0.275]
 } -result 1.3375
+
+test pedestal-fit-taps {pedestals at taps 8, 32 and 56 give back the parabola at 0.2, 0.3 and 0.4 V} -body {
+    set fit [model::pedestal_fit {{0.225 1.0875} {0.3 1.5} {0.375 2.1375}}]
+    lmap key {low mid high} {format %.4f [dict get $fit pedestal_${key}_mv]}
+} -result {1.0000 1.5000 2.4000}
+
+test pedestal-fit-order {the points in the other order give the same parabola} -body {
+    set fit [model::pedestal_fit {{0.375 2.1375} {0.225 1.0875} {0.3 1.5}}]
+    lmap key {low mid high} {format %.4f [dict get $fit pedestal_${key}_mv]}
+} -result {1.0000 1.5000 2.4000}
+
+test pedestal-fit-line {a straight line is extended, not doubled} -body {
+    set fit [model::pedestal_fit {{0.25 -1.0} {0.3 -0.5} {0.35 0.0}}]
+    lmap key {low mid high} {format %.4f [dict get $fit pedestal_${key}_mv]}
+} -result {-1.5000 -0.5000 0.5000}
+
+test pedestal-fit-round-trip {the model's parabola passes through the measured points} -body {
+    set points {{0.2249 1.087} {0.29993 1.5025} {0.37491 1.841}}
+    set fit [model::pedestal_fit $points]
+    lmap point $points {format %.4f [model::pedestal_at $fit [lindex $point 0]]}
+} -result {1.0870 1.5025 1.8410}
+
+test pedestal-fit-two {two points are refused} -body {
+    refused {model::pedestal_fit {{0.225 1.0} {0.3 1.5}}}
+} -result {1 {a pedestal fit needs three points, not 2}}
+
+test pedestal-fit-close {two points at one node a are refused} -body {
+    lindex [refused {model::pedestal_fit {{0.3 1.0} {0.3 1.5} {0.375 2.0}}}] 0
+} -result 1
+
+test pedestal-fit-garbled {a pedestal that is not a number} -body {
+    refused {model::pedestal_fit {{0.225 1.0} {0.3 x1.5} {0.375 2.0}}}
+} -result {1 {pedestal point '0.3 x1.5' is not a node a and a pedestal}}
 
 test pedestal-at-model {the parabola matches the one in sampler_model.sv} -body {
     set folder [file join $root build tests model pedestal]
