@@ -195,11 +195,11 @@ if {[catch {
     # the rail, and the parabola through the three taps is handed to the model
     # at held 0.2, 0.3 and 0.4 V. The latch's kicks on held follow its
     # decisions, so a pedestal taken with held far from the selected tap does
-    # not hold at the trip point: with tap 32 selected and held at 0.375 V the
-    # extracted core read 0.55 mV more than at tap 56's trip point (tt). The
-    # offset is the mean over the taps of the trip point minus the gain times
-    # the rail and the pedestal, so it carries the comparator's offset and the
-    # string's tap error.
+    # not hold at a trip point: on the extracted core at tt, pedestal runs
+    # with tap 32 selected gave 2.39 mV at 0.375 V through their parabola,
+    # against 1.84 mV at tap 56's trip point. The offset is the mean over the
+    # taps of the trip point minus the gain times the rail and the pedestal,
+    # so it carries the comparator's offset and the string's tap error.
     set points {}
     set pedestals [dict create]
     foreach tap $taps {
