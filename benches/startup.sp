@@ -23,7 +23,7 @@ let currents = vector(3)
 
 * RAMPS
 * Ramps of 10 ns, 1 us and 1 ms, each read 1 us after its end. The step
-* limit follows the ramp, so the 1 ms ramp stays a few thousand points.
+* limit follows the ramp, so each run stays near a thousand points.
 let k = 0
 foreach ramp 10n 1u 1m
   alterparam tramp=$ramp
