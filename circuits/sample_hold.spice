@@ -9,15 +9,13 @@ xmn a sh held vss sg13_lv_nmos w=16u l=0.13u ng=4
 xmp a shb held vddq sg13_lv_pmos w=2u l=0.13u ng=1   ; nearly off below 0.4 V, kept small
 
 * DUMMY SWITCH
-* Source and drain on held, driven by the opposite phases. The NMOS is 55
-* percent of the switch rather than half. It is trimmed on the extracted
-* core, where the wiring couples held to sh a little more than to shb, and
-* shb lags sh by one inverter. The trim moves about 0.5 mV for each 0.1 um
-* of a finger. With the 12 um sh stack of the clock generator, 4.4 um
-* fingers leave -0.8 to +1.4 mV over the corners and held values and -1.6
-* to +2.0 mV over the crossings, and 4.35 um -1.3 to +1.1 mV and -2.1 to
-* +1.7 mV.
-xdn held shb held vss sg13_lv_nmos w=8.8u l=0.13u ng=2
+* Source and drain on held, driven by the opposite phases, and trimmed on the
+* extracted core. The trim moves about 0.5 mV for each 0.1 um of a finger.
+* On the hand-drawn core, where held couples equally to sh and shb
+* (0.70 fF each), 4.4 um fingers left -0.6 to +2.4 mV over the corners and
+* held values (the most at slow_cold with 0.4 V held), so the fingers are
+* 4.2 um, 52 percent of the switch.
+xdn held shb held vss sg13_lv_nmos w=8.4u l=0.13u ng=2
 xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
 
 * HOLD CAPACITOR

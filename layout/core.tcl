@@ -4,11 +4,11 @@ set att_resistor {w 1 l 38.5}
 set c1_side 2
 set c1_units 16
 set c1_connected 11
-set c1_gate {w 3.9 l 1 nf 1}
+set c1_gate {w 4.2 l 1 nf 1}
 set c2_side 2
 set switch_n {w 4 l 0.13 nf 4}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 4.4 l 0.13 nf 2}
+set dummy_n {w 4.2 l 0.13 nf 2}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set pre_tail {w 8 l 1 nf 1}
@@ -51,9 +51,9 @@ proc front_end {x0 y0} {
     # C1 has its top plates on node a and its Metal5 bottom plate on the
     # rail, which keeps the plate's own capacitance off node a. The spares
     # at the left end have both plates on the rail.
-    place [cap_array $c1_side $c1_units $c1_connected a rail] xatt_c1 30.1 4.1
-    place [mirror [cap_block $c2_side 1 1 a vss]] xatt_xc2 64.5 4.1
-    place [mos sg13_lv_pmos $c1_gate rail rail a rail n] xatt_xc1_gate 66 13.5
+    device xatt_c1 [cap_array $c1_side $c1_units $c1_connected a rail] 30.1 4.1 {a 18.3 all}
+    device xatt_xc2 [mirror [cap_block $c2_side 1 1 a vss]] 64.5 4.1 {a 18.3 all}
+    device xatt_xc1_gate [mos sg13_lv_pmos $c1_gate rail rail a rail n] 66 13.5 {a 18.3 all rail 9.5 all}
 
     # Resistors
     # One column of units lying on their side, R2 at the bottom next to C1's
@@ -69,12 +69,12 @@ proc front_end {x0 y0} {
     } {
         place [turn [rppd $att_resistor $left $right vss]] xatt_$name 38 $y
     }
-
-    # Resistor joints
     link xatt_xr1c top2 23.3
     link xatt_xr1b top2 23.3
     link xatt_xr1b top1 27.1
     link xatt_xr1a top1 27.1
+    lead xatt_xr2 a 18.3
+    lead xatt_xr1c a 18.3
 
     # Resistor vss
     # Every ring and both dummies' heads go to the vss line along the left
@@ -82,77 +82,57 @@ proc front_end {x0 y0} {
     riser 17.76 10.2 35.06
     riser 58.24 10.2 33.7
     track 10.2 17.76 58.24
-    square via3 17.76 10.2 0.29
-    square via3 58.24 10.2 0.29
+    junction 17.76 10.2
+    junction 58.24 10.2
     foreach name {dummy1 xr2 xr1c xr1b xr1a dummy2} {
         lassign [lindex [pins xatt_$name vss] 0] x y
         stack $x $y 1 4
     }
-    foreach {name y} {dummy1 12.3 xr2 16.7 dummy2 34.3} {
-        stack 18.47 $y 2 3
-        track $y 17.76 18.47
-        square via3 17.76 $y 0.29
-    }
-    foreach y {11.7 33.7} {
-        stack 57.53 $y 2 3
-        track $y 57.53 58.24
-        square via3 58.24 $y 0.29
+    foreach {x y to} {18.47 12.3 17.76 18.47 16.7 17.76 18.47 34.3 17.76 57.53 11.7 58.24 57.53 33.7 58.24} {
+        stack $x $y 2 3
+        track $y $x $to
+        junction $to $y
     }
 
     # Rail
-    # From the top leg's head along the left edge down to C1's bottom plate
+    # From the top leg's head along the left edge down to C1's bottom plate,
+    # and from the plate's right end to the gate capacitor
     stack 18.47 29.9 2 3
     track 29.9 0 18.47
-    square via3 0.5 29.9 0.29
-    riser 0.5 4.1 29.9
-    stack 0.5 4.1 4 5
-    stack 57.4 4.1 4 5
-    riser 57.4 4.1 9.5
+    foreach {x y} {0.5 29.9 57.4 9.5} {
+        stack $x 4.1 4 5
+        riser $x 4.1 $y
+        junction $x $y
+    }
     track 9.5 57.4 67.2
-    square via3 57.4 9.5 0.29
-    lead xatt_xc1_gate rail 9.5
-
-    # Node a
-    lead xatt_xr2 a 18.3
-    lead xatt_xr1c a 18.3
-    lead xatt_c1 a 18.3
-    lead xatt_xc2 a 18.3
-    lead xatt_xc1_gate a 18.3
-    track 18.3 57.53 80.725
 
     # Switch and dummy
-    # Gates face down to the clock tracks, held leaves upwards.
-    place [mos sg13_lv_nmos $switch_n a held sh vss s short] xsh_xmn 72 23.5
-    place [mos sg13_lv_nmos $dummy_n held held shb vss s] xsh_xdn 76.27 23.5
-    place [mos sg13_lv_pmos $switch_p a held shb vddq s short] xsh_xmp 80.98 23.5
-    place [mos sg13_lv_pmos $dummy_p held held sh vddq s] xsh_xdp 83.43 23.5
-    lead xsh_xmn a 18.3
-    lead xsh_xmp a 18.3
-    lead xsh_xmn sh 17.1
-    lead xsh_xdp sh 17.1
-    lead xsh_xdn shb 16.5
-    lead xsh_xmp shb 16.5
-    lead xsh_xmn vss 17.7 0
-    lead xsh_xdn vss 17.7 0
-    lead xsh_xmp vddq 15.3 0
-    lead xsh_xdp vddq 15.3 0
+    # Gates face down to the clock tracks, and held leaves upwards.
+    device xsh_xmn [mos sg13_lv_nmos $switch_n a held sh vss s short] 72 23.5 {
+        a 18.3 all sh 17.1 all vss 17.7 0 held 28.0 all
+    }
+    device xsh_xdn [mos sg13_lv_nmos $dummy_n held held shb vss s] 76.27 23.5 {
+        shb 16.5 all vss 17.7 0 held 28.0 all
+    }
+    device xsh_xmp [mos sg13_lv_pmos $switch_p a held shb vddq s short] 80.98 23.5 {
+        a 18.3 all shb 16.5 all vddq 15.3 0 held 28.0 all
+    }
+    device xsh_xdp [mos sg13_lv_pmos $dummy_p held held sh vddq s] 83.43 23.5 {
+        sh 17.1 all vddq 15.3 0 held 28.0 all
+    }
+    track 18.3 57.53 80.725
     track 17.7 58.24 87
-    square via3 58.24 17.7 0.29
+    junction 58.24 17.7
     track 17.1 58.9 86.1
     track 16.5 75.21 86.7
     track 15.3 81.745 87
 
     # Held between vss shields
-    foreach name {xsh_xmn xsh_xdn xsh_xmp xsh_xdp} {
-        lead $name held 28.0
-    }
     track 28.0 71.49 87.38
     track 27.4 69.5 86.6
     track 28.6 69.5 86.6
-    riser 69.5 17.7 28.6
-    foreach y {17.7 27.4 28.6} {
-        square via3 69.5 $y 0.29
-    }
+    post 69.5 17.7 28.6
+    junction 69.5 27.4
 
     set origin {0 0}
 }
@@ -161,89 +141,55 @@ front_end 0 0
 
 # HOLD CAPACITOR
 # held rises from the island to the preamp between two vss risers.
-place [cap_block $hold_side 2 2 held vss 1] xsh_chold 95.5 28.95
-lead xsh_chold held 38.9
-square via3 87.38 28.0 0.29
+device xsh_chold [cap_block $hold_side 2 2 held vss 1] 95.5 28.95 {held 38.9 all}
+junction 87.38 28.0
 track 28.6 86.6 87.98
-foreach x {86.78 87.98} {
-    riser $x 28.6 38.3
-    square via3 $x 28.6 0.29
-    square via3 $x 38.3 0.29
-}
+post 86.78 28.6 38.3
+post 87.98 28.6 38.3
 
 # PREAMP PAIR
 # ABBA about the axis at x 85 with a dummy at each end, the right half
 # mirrored. Gates face down to held and vth, drains up to the outputs.
-set axis 85
-foreach {name drain gate x} {
-    dummy1 xpre_tail xpre_tail 76.5
-    xin1a outn held 79.9
-    xin2a outp vth 83.3
-} {
-    set item [mos sg13_lv_pmos $pre_pair xpre_tail $drain $gate xpre_tail s short]
-    place $item xpre_$name $x 46
-}
-foreach {name drain gate x} {
-    xin2b outp vth 86.7
-    xin1b outn held 90.1
-    dummy2 xpre_tail xpre_tail 93.5
-} {
-    set item [mirror [mos sg13_lv_pmos $pre_pair xpre_tail $drain $gate xpre_tail s short]]
-    place $item xpre_$name $x 46
-}
-lead xpre_dummy1 xpre_tail 41.3 {0 1 2 3}
-lead xpre_xin1a xpre_tail 41.3 {0 1 2}
-lead xpre_xin2a xpre_tail 41.3 {0 1 2}
-lead xpre_xin2b xpre_tail 41.3 {0 2 3}
-lead xpre_xin1b xpre_tail 41.3 {0 2 3}
-lead xpre_dummy2 xpre_tail 41.3 {0 2 3 4 5}
-lead xpre_xin1a held 38.9
-lead xpre_xin1b held 38.9
-lead xpre_xin2a vth 40.1
-lead xpre_xin2b vth 40.1
-foreach name {xin1a xin1b} {
-    lead xpre_$name outn 52.5
-}
-foreach name {xin2a xin2b} {
-    lead xpre_$name outp 51.3
-}
+set unit [mos sg13_lv_pmos $pre_pair xpre_tail xpre_tail xpre_tail xpre_tail s short]
+device xpre_dummy1 $unit 76.5 46 {xpre_tail 41.3 {0 1 2 3}}
+device xpre_dummy2 [mirror $unit] 93.5 46 {xpre_tail 41.3 {0 2 3 4 5}}
+set unit [mos sg13_lv_pmos $pre_pair xpre_tail outn held xpre_tail s short]
+device xpre_xin1a $unit 79.9 46 {xpre_tail 41.3 {0 1 2} held 38.9 all outn 52.5 all}
+device xpre_xin1b [mirror $unit] 90.1 46 {xpre_tail 41.3 {0 2 3} held 38.9 all outn 52.5 all}
+set unit [mos sg13_lv_pmos $pre_pair xpre_tail outp vth xpre_tail s short]
+device xpre_xin2a $unit 83.3 46 {xpre_tail 41.3 {0 1 2} vth 40.1 all outp 51.3 all}
+device xpre_xin2b [mirror $unit] 86.7 46 {xpre_tail 41.3 {0 2 3} vth 40.1 all outp 51.3 all}
 
 # Neutralization
-place [cap_block $neutral_side 1 1 held outp] xpre_xneutp 63 46
-place [cap_block $neutral_side 1 1 vth outn] xpre_xneutn 70.5 46
-lead xpre_xneutp held 38.9
-lead xpre_xneutn vth 40.1
-lead xpre_xneutp outp 51.3
-lead xpre_xneutn outn 52.5
+device xpre_xneutp [cap_block $neutral_side 1 1 held outp] 63 46 {held 38.9 all outp 51.3 all}
+device xpre_xneutn [cap_block $neutral_side 1 1 vth outn] 70.5 46 {vth 40.1 all outn 52.5 all}
 
-# Tail
+# Tail and the sinks' reference
 foreach {name drain x} {
     xtail1 xpre_tail 103 xtail2 xpre_tail 106.32 xsink_ref xpre_nbias 109.64
     xtail3 xpre_tail 112.96 xtail4 xpre_tail 116.28
 } {
-    place [mos sg13_lv_pmos $pre_tail $drain vddq pbias vddq n] xpre_$name $x 46
-    lead xpre_$name vddq 52.3 {0 2}
-    lead xpre_$name pbias 51.7
+    device xpre_$name [mos sg13_lv_pmos $pre_tail $drain vddq pbias vddq n] $x 46 {
+        vddq 52.3 {0 2} pbias 51.7 all
+    }
+    lead xpre_$name $drain [expr {$drain eq "xpre_tail" ? 41.3 : 37.7}] 0
 }
-foreach name {xtail1 xtail2 xtail3 xtail4} {
-    lead xpre_$name xpre_tail 41.3 0
-}
-lead xpre_xsink_ref xpre_nbias 37.7
 track 51.7 101.76 120
 track 52.3 101.69 118
 
-# Held, vth and tail tracks
+# Held, vth and tail tracks with vss shields
 track 38.9 65.825 91.38
 track 40.1 73.325 120
 track 41.3 75.22 115.59
 foreach y {38.3 39.5 40.7} {
     track $y 64.5 97
 }
-track 37.7 10 108.95
+post 96.8 38.3 40.7
+junction 96.8 39.5
 
 # SINKS AND EQUALIZER
-# Mirrored about the middle of the row, outp on the outer sinks so that
-# the two outputs span about the same length of track.
+# Mirrored about the middle of the row, outp on the outer sinks so that the
+# two outputs span about the same length of track
 foreach {name drain x mirrored} {
     xsink2a outp 13.5 0
     xsink1a outn 20.61 0
@@ -256,31 +202,18 @@ foreach {name drain x mirrored} {
     if {$mirrored} {
         set item [mirror $item]
     }
-    place $item xpre_$name $x 46
-    lead xpre_$name vss 40.7 [expr {$mirrored ? {0 2} : {0 1}}]
+    device xpre_$name $item $x 46 [list vss 40.7 [expr {$mirrored ? {0 2} : {0 1}}] xpre_nbias 37.7 all]
+    if {$drain ne "xpre_nbias"} {
+        lead xpre_$name $drain [expr {$drain eq "outp" ? 51.3 : 52.5}]
+    }
 }
-foreach name {xsink2a xsink2b} {
-    lead xpre_$name outp 51.3
-}
-foreach name {xsink1a xsink1b} {
-    lead xpre_$name outn 52.5
-}
-foreach name {xsink2a xsink1a xsink_diodea xsink_diodeb xsink1b xsink2b} {
-    lead xpre_$name xpre_nbias 37.7
-}
-place [mos sg13_lv_nmos $pre_equalizer outp outn sh vss s spread] xpre_xeq1 25.785 46
-place [mirror [mos sg13_lv_nmos $pre_equalizer outn outp sh vss s spread]] xpre_xeq2 43.275 46
-foreach name {xeq1 xeq2} {
-    lead xpre_$name outp 51.3
-    lead xpre_$name outn 52.5
-    lead xpre_$name sh 39.5
-    lead xpre_$name vss 40.7 0
-}
+set leads {outp 51.3 all outn 52.5 all sh 39.5 all vss 40.7 0}
+device xpre_xeq1 [mos sg13_lv_nmos $pre_equalizer outp outn sh vss s spread] 25.785 46 $leads
+device xpre_xeq2 [mirror [mos sg13_lv_nmos $pre_equalizer outn outp sh vss s spread]] 43.275 46 $leads
+track 37.7 10 108.95
 track 40.7 10 111.7
 track 39.5 24.98 58.9
-riser 58.9 17.1 39.5
-square via3 58.9 17.1 0.29
-square via3 58.9 39.5 0.29
+post 58.9 17.1 39.5
 
 # Outputs between vss shields
 track 51.3 11.31 87.2
@@ -288,101 +221,61 @@ track 52.5 18.42 90.1
 foreach y {50.7 51.9 53.1} {
     track $y 10 92
 }
+post 10 40.7 53.1
+post 91.9 50.7 53.1
+foreach y {50.7 51.9} {
+    junction 10 $y
+}
+junction 91.9 51.9
 
 # LOADS
 # Standing on the output tracks, two units in series per load, ABBA with a
 # dummy at each end
-foreach {name top bottom x} {
-    rdummy1 vss vss 24.34
-    xload1a xpre_load1 outn 28.42
-    xload2a xpre_load2 outp 32.5
-    xload2b xpre_load2 vss 36.58
-    xload1b xpre_load1 vss 40.66
-    rdummy2 vss vss 44.74
+foreach {name top bottom x leads} {
+    rdummy1 vss vss 24.34 {vss 53.1 {0 2} vss 141.8 {1 3}}
+    xload1a xpre_load1 outn 28.42 {outn 52.5 all vss 53.1 0 xpre_load1 143.0 all}
+    xload2a xpre_load2 outp 32.5 {outp 51.3 all vss 53.1 0 xpre_load2 142.4 all}
+    xload2b xpre_load2 vss 36.58 {vss 53.1 {0 1} xpre_load2 142.4 all}
+    xload1b xpre_load1 vss 40.66 {vss 53.1 {0 1} xpre_load1 143.0 all}
+    rdummy2 vss vss 44.74 {vss 53.1 {0 2} vss 141.8 {1 3}}
 } {
-    place [rppd $load_resistor $top $bottom vss] xpre_$name $x 97.67
+    device xpre_$name [rppd $load_resistor $top $bottom vss] $x 97.67 $leads
 }
-lead xpre_xload1a outn 52.5
-lead xpre_xload2a outp 51.3
-foreach name {rdummy1 rdummy2} {
-    lead xpre_$name vss 53.1 {0 2}
-}
-foreach name {xload2b xload1b} {
-    lead xpre_$name vss 53.1 {0 1}
-}
-foreach name {xload1a xload2a} {
-    lead xpre_$name vss 53.1 0
-}
-lead xpre_rdummy1 vss 141.8 {1 3}
-lead xpre_rdummy2 vss 141.8 {1 3}
 track 141.8 24.94 25.9
 track 141.8 45.34 46.3
-lead xpre_xload1a xpre_load1 143.0
-lead xpre_xload1b xpre_load1 143.0
-lead xpre_xload2a xpre_load2 142.4
-lead xpre_xload2b xpre_load2 142.4
 track 143.0 29.02 41.26
 track 142.4 33.1 37.18
-
-# Quiet vss shields joined at the ends
-riser 10 40.7 53.1
-foreach y {40.7 50.7 51.9 53.1} {
-    square via3 10 $y 0.29
-}
-riser 96.8 38.3 40.7
-foreach y {38.3 39.5 40.7} {
-    square via3 96.8 $y 0.29
-}
-riser 91.9 50.7 53.1
-foreach y {50.7 51.9 53.1} {
-    square via3 91.9 $y 0.29
-}
 
 # LATCH
 # Two halves mirrored about the preamp's axis, the inp side (xin1, pside,
 # outa, seta) on the left. Rows from the bottom: input pair with the pair
 # resets, PMOS cross pair with the tail switch, NMOS cross pair with the
 # output resets and inverters, then the SR latch around the clock inverter.
+# Where a lead from above meets one from below on the same track, one via
+# serves both and a Metal4 bar joins them.
 
 # Input pair
 # ABBA with xin1 in the middle, gates down to the preamp's outputs, drains
-# and tail up
-place [mos sg13_lv_nmos $lat_reset xlat_pside vss xlat_latb vss n] xlat_xresetp1 73.9 56.8
-place [mos sg13_lv_pmos $lat_pair xlat_tail xlat_tail xlat_tail xlat_tail n] xlat_dummy1 78.45 56.8
-place [mos sg13_lv_pmos $lat_pair xlat_tail xlat_nside outn xlat_tail s] xlat_xin2a 81.07 56.8
-place [mos sg13_lv_pmos $lat_pair xlat_tail xlat_pside outp xlat_tail s] xlat_xin1a 83.69 56.8
-place [mirror [mos sg13_lv_pmos $lat_pair xlat_tail xlat_pside outp xlat_tail s]] xlat_xin1b 86.31 56.8
-place [mirror [mos sg13_lv_pmos $lat_pair xlat_tail xlat_nside outn xlat_tail s]] xlat_xin2b 88.93 56.8
-place [mirror [mos sg13_lv_pmos $lat_pair xlat_tail xlat_tail xlat_tail xlat_tail n]] xlat_dummy2 91.55 56.8
-place [mirror [mos sg13_lv_nmos $lat_reset xlat_nside vss xlat_latb vss n]] xlat_xresetp2 96.1 56.8
-lead xlat_dummy1 xlat_tail 61.7 {0 1 2 4}
-lead xlat_dummy2 xlat_tail 61.7 {1 2 3 4}
-lead xlat_xin2a xlat_tail 61.7 {0 2}
-lead xlat_xin1a xlat_tail 61.7 0
-lead xlat_xin1b xlat_tail 61.7 2
+# and tail up. Each drain pair crosses the axis once, pside on the upper
+# track beside its own half, nside on the track below and then up to its
+# own half.
+set unit [mos sg13_lv_nmos $lat_reset xlat_pside vss xlat_latb vss n]
+device xlat_xresetp1 $unit 73.9 56.8 {xlat_pside 62.9 all xlat_latb 61.1 all vss 60.5 {0 2}}
+set unit [mos sg13_lv_nmos $lat_reset xlat_nside vss xlat_latb vss n]
+device xlat_xresetp2 [mirror $unit] 96.1 56.8 {xlat_nside 62.9 all xlat_latb 61.1 all vss 60.5 {1 2}}
+set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_tail xlat_tail xlat_tail n]
+device xlat_dummy1 $unit 78.45 56.8 {xlat_tail 61.7 {0 1 2 4}}
+device xlat_dummy2 [mirror $unit] 91.55 56.8 {xlat_tail 61.7 {1 2 3 4}}
+set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_nside outn xlat_tail s]
+device xlat_xin2a $unit 81.07 56.8 {xlat_tail 61.7 {0 2} outn 52.5 all xlat_nside 62.3 all}
+device xlat_xin2b [mirror $unit] 88.93 56.8 {xlat_tail 61.7 {1 2} outn 52.5 all xlat_nside 62.9 all}
+set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_pside outp xlat_tail s]
+device xlat_xin1a $unit 83.69 56.8 {xlat_tail 61.7 0 outp 51.3 all xlat_pside 62.9 all}
+device xlat_xin1b [mirror $unit] 86.31 56.8 {xlat_tail 61.7 2 outp 51.3 all xlat_pside 62.9 all}
+lead xlat_xin2b xlat_nside 62.3
 link xlat_xin1a xlat_tail 61.7 2
 link xlat_xin1b xlat_tail 61.7 1
 bar 61.7 84.54 85.46
-lead xlat_xin2b xlat_tail 61.7 {1 2}
-lead xlat_xin1a outp 51.3
-lead xlat_xin1b outp 51.3
-lead xlat_xin2a outn 52.5
-lead xlat_xin2b outn 52.5
-lead xlat_xresetp1 xlat_latb 61.1
-lead xlat_xresetp2 xlat_latb 61.1
-lead xlat_xresetp1 vss 60.5 {0 2}
-lead xlat_xresetp2 vss 60.5 {1 2}
-
-# pside and nside
-# Each drain pair crosses the axis once: pside on the upper track beside its
-# own half, nside on the track below and then up to its own half.
-lead xlat_xin1a xlat_pside 62.9
-lead xlat_xin1b xlat_pside 62.9
-lead xlat_xresetp1 xlat_pside 62.9
-lead xlat_xin2a xlat_nside 62.3
-lead xlat_xin2b xlat_nside 62.3
-lead xlat_xin2b xlat_nside 62.9
-lead xlat_xresetp2 xlat_nside 62.9
 track 60.5 71.8 98.2
 track 61.1 72.4 97.6
 track 61.7 77.56 92.44
@@ -391,64 +284,41 @@ track 62.9 73.645 85.97
 track 62.9 87.45 96.355
 
 # PMOS cross pair, tail switch and inverters
-place [mos sg13_lv_pmos $lat_inv_p vddq xlat_seta xlat_outa vddq n] xlat_xinvap 79.195 68.6
-place [mos sg13_lv_pmos $lat_cross_p xlat_pside xlat_outa xlat_outb vddq n short] xlat_xcrossp1 81.97 68.6
-place [mos sg13_lv_pmos $lat_tail vddq xlat_tail xlat_latb vddq n] xlat_xtail 85 68.6
-place [mirror [mos sg13_lv_pmos $lat_cross_p xlat_nside xlat_outb xlat_outa vddq n short]] xlat_xcrossp2 88.03 68.6
-place [mirror [mos sg13_lv_pmos $lat_inv_p vddq xlat_setb xlat_outb vddq n]] xlat_xinvbp 90.805 68.6
-lead xlat_xcrossp1 xlat_pside 62.9
-lead xlat_xcrossp2 xlat_nside 62.9
-lead xlat_xtail xlat_tail 61.7
-lead xlat_xtail xlat_latb 74.9
-lead xlat_xtail vddq 74.3 {0 1 3}
-lead xlat_xinvap vddq 74.3 {0 2}
-lead xlat_xinvbp vddq 74.3 {1 2}
-lead xlat_xcrossp1 vddq 74.3 end
-lead xlat_xcrossp2 vddq 74.3 1
-lead xlat_xinvap xlat_outa 75.5
-lead xlat_xcrossp1 xlat_outa 75.5
-lead xlat_xcrossp2 xlat_outa 75.5
-lead xlat_xinvbp xlat_outb 76.1
-lead xlat_xcrossp2 xlat_outb 76.1
-lead xlat_xcrossp1 xlat_outb 76.1
-lead xlat_xinvap xlat_seta 76.7
-lead xlat_xinvbp xlat_setb 76.7
+set unit [mos sg13_lv_pmos $lat_inv_p vddq xlat_seta xlat_outa vddq n]
+device xlat_xinvap $unit 79.195 68.6 {vddq 74.3 {0 2} xlat_outa 75.5 all xlat_seta 76.7 all}
+set unit [mos sg13_lv_pmos $lat_inv_p vddq xlat_setb xlat_outb vddq n]
+device xlat_xinvbp [mirror $unit] 90.805 68.6 {vddq 74.3 {1 2} xlat_outb 76.1 all xlat_setb 76.7 all}
+set unit [mos sg13_lv_pmos $lat_cross_p xlat_pside xlat_outa xlat_outb vddq n short]
+device xlat_xcrossp1 $unit 81.97 68.6 {xlat_pside 62.9 all vddq 74.3 end xlat_outa 75.5 all xlat_outb 76.1 all}
+set unit [mos sg13_lv_pmos $lat_cross_p xlat_nside xlat_outb xlat_outa vddq n short]
+device xlat_xcrossp2 [mirror $unit] 88.03 68.6 {xlat_nside 62.9 all vddq 74.3 1 xlat_outa 75.5 all xlat_outb 76.1 all}
+device xlat_xtail [mos sg13_lv_pmos $lat_tail vddq xlat_tail xlat_latb vddq n] 85 68.6 {
+    xlat_tail 61.7 all xlat_latb 74.9 all vddq 74.3 {0 1 3}
+}
 
 # NMOS cross pair, resets and inverters
-place [mos sg13_lv_nmos $lat_reset xlat_outa vss xlat_latb vss s] xlat_xreseto1 75.625 81
-place [mos sg13_lv_nmos $lat_inv_n vss xlat_seta xlat_outa vss s] xlat_xinvan 78.875 81
-place [mos sg13_lv_nmos $lat_cross_n xlat_outa vss xlat_outb vss s short] xlat_xcrossn1 82.75 81
-place [mirror [mos sg13_lv_nmos $lat_cross_n xlat_outb vss xlat_outa vss s short]] xlat_xcrossn2 87.25 81
-place [mirror [mos sg13_lv_nmos $lat_inv_n vss xlat_setb xlat_outb vss s]] xlat_xinvbn 91.125 81
-place [mirror [mos sg13_lv_nmos $lat_reset xlat_outb vss xlat_latb vss s]] xlat_xreseto2 94.375 81
-
-# Where a lead from above meets one from below on the same track, one via
-# serves both.
-foreach name {xreseto1 xcrossn1} {
-    lead xlat_$name xlat_outa 75.5
-}
-foreach name {xreseto2 xcrossn2} {
-    lead xlat_$name xlat_outb 76.1
-}
-link xlat_xinvan xlat_outa 75.5
-link xlat_xcrossn2 xlat_outa 75.5
-link xlat_xinvbn xlat_outb 76.1
-link xlat_xcrossn1 xlat_outb 76.1
-link xlat_xinvan xlat_seta 76.7
-link xlat_xinvbn xlat_setb 76.7
-bar 75.5 78.07 78.39
-bar 75.5 88.68 89.16
-bar 76.1 91.61 91.93
-bar 76.1 80.84 81.32
-bar 76.7 79.13 79.45
-bar 76.7 90.55 90.87
-lead xlat_xreseto1 xlat_latb 74.9
-lead xlat_xreseto2 xlat_latb 74.9
-foreach name {xreseto1 xinvan xcrossn1} {
-    lead xlat_$name vss 84.7 {0 end}
-}
-foreach name {xreseto2 xinvbn xcrossn2} {
-    lead xlat_$name vss 84.7 {1 end}
+set unit [mos sg13_lv_nmos $lat_reset xlat_outa vss xlat_latb vss s]
+device xlat_xreseto1 $unit 75.625 81 {xlat_outa 75.5 all xlat_latb 74.9 all vss 84.7 {0 end}}
+set unit [mos sg13_lv_nmos $lat_reset xlat_outb vss xlat_latb vss s]
+device xlat_xreseto2 [mirror $unit] 94.375 81 {xlat_outb 76.1 all xlat_latb 74.9 all vss 84.7 {1 end}}
+set unit [mos sg13_lv_nmos $lat_inv_n vss xlat_seta xlat_outa vss s]
+device xlat_xinvan $unit 78.875 81 {vss 84.7 {0 end}}
+set unit [mos sg13_lv_nmos $lat_inv_n vss xlat_setb xlat_outb vss s]
+device xlat_xinvbn [mirror $unit] 91.125 81 {vss 84.7 {1 end}}
+set unit [mos sg13_lv_nmos $lat_cross_n xlat_outa vss xlat_outb vss s short]
+device xlat_xcrossn1 $unit 82.75 81 {xlat_outa 75.5 all vss 84.7 {0 end}}
+set unit [mos sg13_lv_nmos $lat_cross_n xlat_outb vss xlat_outa vss s short]
+device xlat_xcrossn2 [mirror $unit] 87.25 81 {xlat_outb 76.1 all vss 84.7 {1 end}}
+foreach {name net y x1 x2} {
+    xinvan xlat_outa 75.5 78.07 78.39
+    xcrossn2 xlat_outa 75.5 88.68 89.16
+    xinvbn xlat_outb 76.1 91.61 91.93
+    xcrossn1 xlat_outb 76.1 80.84 81.32
+    xinvan xlat_seta 76.7 79.13 79.45
+    xinvbn xlat_setb 76.7 90.55 90.87
+} {
+    link xlat_$name $net $y
+    bar $y $x1 $x2
 }
 track 74.3 78.94 107
 track 74.9 72.4 97.6
@@ -460,62 +330,56 @@ track 76.7 90.55 96.5
 # SR latch, clock inverter and output buffer
 # The NMOS row faces up and the PMOS row down, so the latch's own nets run
 # in the channel between them. seta and setb rise at the two ends.
-place [mos sg13_lv_nmos $lat_nand vss xlat_stackb xlat_q vss n] xlat_xnandbn2 78.2 91.2
-place [mos sg13_lv_nmos $lat_nand xlat_stackb xlat_qb xlat_seta vss n] xlat_xnandbn1 81.45 91.2
-place [mos sg13_lv_nmos $lat_clock_n vss xlat_latb lat vss n] xlat_xclkn 85 91.2
-place [mirror [mos sg13_lv_nmos $lat_nand xlat_stackq xlat_q xlat_setb vss n]] xlat_xnandqn1 88.55 91.2
-place [mirror [mos sg13_lv_nmos $lat_nand vss xlat_stackq xlat_qb vss n]] xlat_xnandqn2 91.8 91.2
-place [mos sg13_lv_nmos $lat_buf_n cmp vss xlat_qb vss n] xlat_xbufn 95.05 91.2
-place [mos sg13_lv_pmos $lat_nand vddq xlat_qb xlat_q vddq s] xlat_xnandbp2 79.845 104.2
-place [mos sg13_lv_pmos $lat_nand xlat_qb vddq xlat_seta vddq s] xlat_xnandbp1 82.295 104.2
-place [mos sg13_lv_pmos $lat_clock_p vddq xlat_latb lat vddq s] xlat_xclkp 85 104.2
-place [mirror [mos sg13_lv_pmos $lat_nand xlat_q vddq xlat_setb vddq s]] xlat_xnandqp1 87.705 104.2
-place [mirror [mos sg13_lv_pmos $lat_nand vddq xlat_q xlat_qb vddq s]] xlat_xnandqp2 90.155 104.2
-place [mos sg13_lv_pmos $lat_buf_p vddq cmp xlat_qb vddq s] xlat_xbufp 92.86 104.2
-lead xlat_xnandbn2 vss 84.7 0
+device xlat_xnandbn2 [mos sg13_lv_nmos $lat_nand vss xlat_stackb xlat_q vss n] 78.2 91.2 {
+    vss 84.7 0 xlat_stackb 95.9 all xlat_q 96.5 all
+}
+device xlat_xnandbn1 [mos sg13_lv_nmos $lat_nand xlat_stackb xlat_qb xlat_seta vss n] 81.45 91.2 {
+    vss 84.7 0 xlat_stackb 95.9 all xlat_qb 97.1 all xlat_seta 97.7 all
+}
+device xlat_xclkn [mos sg13_lv_nmos $lat_clock_n vss xlat_latb lat vss n] 85 91.2 {
+    vss 84.7 2 xlat_latb 98.3 all
+}
+set unit [mos sg13_lv_nmos $lat_nand xlat_stackq xlat_q xlat_setb vss n]
+device xlat_xnandqn1 [mirror $unit] 88.55 91.2 {vss 84.7 0 xlat_stackq 95.9 all xlat_q 96.5 all xlat_setb 97.7 all}
+set unit [mos sg13_lv_nmos $lat_nand vss xlat_stackq xlat_qb vss n]
+device xlat_xnandqn2 [mirror $unit] 91.8 91.2 {vss 84.7 2 xlat_stackq 95.9 all xlat_qb 97.1 all}
+device xlat_xbufn [mos sg13_lv_nmos $lat_buf_n cmp vss xlat_qb vss n] 95.05 91.2 {
+    vss 84.7 {0 1} xlat_qb 97.1 all cmp 99.5 all
+}
+device xlat_xnandbp2 [mos sg13_lv_pmos $lat_nand vddq xlat_qb xlat_q vddq s] 79.845 104.2 {
+    vddq 108.9 {0 2} xlat_q 96.5 all xlat_qb 97.1 all
+}
+device xlat_xnandbp1 [mos sg13_lv_pmos $lat_nand xlat_qb vddq xlat_seta vddq s] 82.295 104.2 {
+    vddq 108.9 {0 2} xlat_seta 97.7 all
+}
+device xlat_xclkp [mos sg13_lv_pmos $lat_clock_p vddq xlat_latb lat vddq s] 85 104.2 {
+    vddq 108.9 {0 1 3} xlat_latb 98.3 all
+}
+set unit [mos sg13_lv_pmos $lat_nand xlat_q vddq xlat_setb vddq s]
+device xlat_xnandqp1 [mirror $unit] 87.705 104.2 {vddq 108.9 {1 2} xlat_setb 97.7 all}
+set unit [mos sg13_lv_pmos $lat_nand vddq xlat_q xlat_qb vddq s]
+device xlat_xnandqp2 [mirror $unit] 90.155 104.2 {vddq 108.9 {1 2} xlat_q 96.5 all xlat_qb 97.1 all}
+device xlat_xbufp [mos sg13_lv_pmos $lat_buf_p vddq cmp xlat_qb vddq s] 92.86 104.2 {
+    vddq 108.9 {0 1 3} xlat_qb 97.1 all cmp 99.5 all
+}
+foreach {name net y x1 x2} {
+    xnandbn2 vss 84.7 78.62 78.965
+    xnandqn2 vss 84.7 91.035 91.38
+    xclkn vss 84.7 84.14 84.49
+    xclkn vss 84.7 85.51 85.86
+    xnandqp1 xlat_q 96.5 87.96 88.295
+    xnandbp1 xlat_qb 97.1 81.705 82.04
+} {
+    bar $y $x1 $x2
+}
 link xlat_xnandbn2 vss 84.7 1
-lead xlat_xnandqn2 vss 84.7 2
 link xlat_xnandqn2 vss 84.7 0
-lead xlat_xbufn vss 84.7 {0 1}
-lead xlat_xclkn vss 84.7 2
 link xlat_xclkn vss 84.7 {0 1}
-bar 84.7 78.62 78.965
-bar 84.7 91.035 91.38
-bar 84.7 84.14 84.49
-bar 84.7 85.51 85.86
-foreach name {xnandbn1 xnandqn1} {
-    lead xlat_$name vss 84.7 0
-}
-lead xlat_xnandbp2 vddq 108.9 {0 2}
-lead xlat_xnandbp1 vddq 108.9 {0 2}
-lead xlat_xclkp vddq 108.9 {0 1 3}
-lead xlat_xnandqp1 vddq 108.9 {1 2}
-lead xlat_xnandqp2 vddq 108.9 {1 2}
-lead xlat_xbufp vddq 108.9 {0 1 3}
-lead xlat_xnandbn2 xlat_stackb 95.9
-lead xlat_xnandbn1 xlat_stackb 95.9
-lead xlat_xnandqn1 xlat_stackq 95.9
-lead xlat_xnandqn2 xlat_stackq 95.9
-foreach name {xnandbn2 xnandqn1 xnandbp2 xnandqp2} {
-    lead xlat_$name xlat_q 96.5
-}
-foreach name {xnandbn1 xnandqn2 xbufn xnandbp2 xnandqp2 xbufp} {
-    lead xlat_$name xlat_qb 97.1
-}
 link xlat_xnandqp1 xlat_q 96.5
 link xlat_xnandbp1 xlat_qb 97.1
-bar 96.5 87.96 88.295
-bar 97.1 81.705 82.04
-lead xlat_xnandbn1 xlat_seta 97.7
-lead xlat_xnandbp1 xlat_seta 97.7
-lead xlat_xnandqn1 xlat_setb 97.7
-lead xlat_xnandqp1 xlat_setb 97.7
-lead xlat_xclkn xlat_latb 98.3
-lead xlat_xclkp xlat_latb 98.3
 link xlat_xclkn lat 98.9
 link xlat_xclkp lat 98.9
-lead xlat_xbufn cmp 99.5
-lead xlat_xbufp cmp 99.5
+track 84.7 70.9 116.5
 track 95.9 78.455 81.195
 track 95.9 88.805 91.545
 track 96.5 77.395 89.9
@@ -524,21 +388,20 @@ track 97.7 73.5 81.49
 track 97.7 88.51 96.5
 track 98.3 72.4 97.6
 track 99.5 92.86 120
-track 84.7 71.8 116.5
 track 108.9 79.5 107
 
-# Risers at the two ends
-foreach {x low high net} {
-    71.8 60.5 84.7 vss 98.2 60.5 84.7 vss
-    72.4 61.1 98.3 latb 97.6 61.1 98.3 latb
-    73.5 76.7 97.7 seta 96.5 76.7 97.7 setb
-} {
-    riser $x $low $high
-    square via3 $x $low 0.29
-    square via3 $x $high 0.29
+# Risers at the two ends: vss, latb, seta and setb
+foreach {x low high} {71.8 60.5 84.7 98.2 60.5 84.7 72.4 61.1 98.3 97.6 61.1 98.3 73.5 76.7 97.7 96.5 76.7 97.7} {
+    post $x $low $high
 }
-square via3 72.4 74.9 0.29
-square via3 97.6 74.9 0.29
+junction 72.4 74.9
+junction 97.6 74.9
+
+# Substrate ring
+# The latch's own tap ring, on the latch's vss at both sides
+tap_ring 70.9 52.9 99.1 110
+stack 70.9 84.7 1 3
+stack 99.1 84.7 1 3
 
 # SUPPLIES
 # Straps on TopMetal1, 3 um wide, with sheet resistances of 18 mohm/sq
@@ -576,7 +439,7 @@ rect metal7 100 3 103 21.3
 rect metal7 59.2 43.7 74.3 48.3
 rect metal7 74.3 43.7 89.4 46.5
 rect metal7 86.4 36.6 89.4 43.7
-square via6 114.1 1.5 0.9
+square via6 114.1 1.5 2.0
 
 # PORTS
 # Each port's metal is painted in the top cell under its label at the edge.

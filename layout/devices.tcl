@@ -456,3 +456,32 @@ proc riser {x y1 y2 {width 0.29}} {
 proc bar {y x1 x2} {
     segment metal4 $x1 $y $x2 $y
 }
+
+# A Metal3 to Metal4 via where a riser meets a track
+proc junction {x y} {
+    square via3 $x $y 0.29
+}
+
+# A riser with a via onto a track at each end
+proc post {x y1 y2} {
+    riser $x $y1 $y2
+    junction $x $y1
+    junction $x $y2
+}
+
+# Places an item and draws its leads, each given as a net, the y of its
+# track and the pins (all, or indices into the net's pins from the left)
+proc device {name item x y {leads {}}} {
+    place $item $name $x $y
+    foreach {net track_y indices} $leads {
+        lead $name $net $track_y $indices
+    }
+}
+
+# A substrate tap ring on the given centre line, drawn as the kit's
+# generators draw their guard rings
+proc tap_ring {x1 y1 x2 y2} {
+    lassign $::origin ox oy
+    box values [snap [expr {$x1 + $ox}]] [snap [expr {$y1 + $oy}]] [snap [expr {$x2 + $ox}]] [snap [expr {$y2 + $oy}]]
+    sg13g2::guard_ring_draw psc psd
+}
