@@ -3,12 +3,12 @@
 set att_resistor {w 1 l 38.5}
 set c1_side 2
 set c1_units 16
-set c1_connected 11
+set c1_connected 11               ;# the attenuator lists exactly these, trimmed on the extraction
 set c1_gate {w 4.2 l 1 nf 1}
 set c2_side 2
 set switch_n {w 4 l 0.13 nf 4}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 4.2 l 0.13 nf 2}
+set dummy_n {w 4.3 l 0.13 nf 2}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set pre_tail {w 8 l 1 nf 1}
@@ -128,6 +128,10 @@ proc front_end {x0 y0} {
     track 15.3 81.745 87
 
     # Held between vss shields
+    # On the extraction of this drawing the coupling capacitors between a and
+    # held sum to 2.71 fF. A trial cell in Magic with the two switches alone,
+    # their strips joined on Metal3 at the pads, gave 2.41 fF, so the leads
+    # add about 0.3 fF and the rest is the switches' own strips and pads.
     track 28.0 71.49 87.38
     track 27.4 69.5 86.6
     track 28.6 69.5 86.6
@@ -216,6 +220,9 @@ track 39.5 24.98 58.9
 post 58.9 17.1 39.5
 
 # Outputs between vss shields
+# A drain of the preamp pair reaches the nearest latch gate in about 6.5 um
+# of lead and track. The tracks themselves run 76 um (outp) and 72 um (outn)
+# to the outer sinks.
 track 51.3 11.31 87.2
 track 52.5 18.42 90.1
 foreach y {50.7 51.9 53.1} {
@@ -258,74 +265,81 @@ track 142.4 33.1 37.18
 # ABBA with xin1 in the middle, gates down to the preamp's outputs, drains
 # and tail up. Each drain pair crosses the axis once, pside on the upper
 # track beside its own half, nside on the track below and then up to its
-# own half.
+# own half, with a vss shield between nside and the tail. The space left of
+# x 70.5 and right of x 99.5, y 54 to 60, outside the tap ring, is kept free
+# for a mirror pair of isolation switches in the gate leads.
 set unit [mos sg13_lv_nmos $lat_reset xlat_pside vss xlat_latb vss n]
-device xlat_xresetp1 $unit 73.9 56.8 {xlat_pside 62.9 all xlat_latb 61.1 all vss 60.5 {0 2}}
+device xlat_xresetp1 $unit 73.9 56.8 {xlat_pside 63.5 all xlat_latb 61.1 all vss 60.5 {0 2}}
 set unit [mos sg13_lv_nmos $lat_reset xlat_nside vss xlat_latb vss n]
-device xlat_xresetp2 [mirror $unit] 96.1 56.8 {xlat_nside 62.9 all xlat_latb 61.1 all vss 60.5 {1 2}}
+device xlat_xresetp2 [mirror $unit] 96.1 56.8 {xlat_nside 63.5 all xlat_latb 61.1 all vss 60.5 {1 2}}
 set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_tail xlat_tail xlat_tail n]
 device xlat_dummy1 $unit 78.45 56.8 {xlat_tail 61.7 {0 1 2 4}}
 device xlat_dummy2 [mirror $unit] 91.55 56.8 {xlat_tail 61.7 {1 2 3 4}}
 set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_nside outn xlat_tail s]
-device xlat_xin2a $unit 81.07 56.8 {xlat_tail 61.7 {0 2} outn 52.5 all xlat_nside 62.3 all}
-device xlat_xin2b [mirror $unit] 88.93 56.8 {xlat_tail 61.7 {1 2} outn 52.5 all xlat_nside 62.9 all}
+device xlat_xin2a $unit 81.07 56.8 {xlat_tail 61.7 {0 2} outn 52.5 all xlat_nside 62.9 all}
+device xlat_xin2b [mirror $unit] 88.93 56.8 {xlat_tail 61.7 {1 2} outn 52.5 all xlat_nside 63.5 all}
 set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_pside outp xlat_tail s]
-device xlat_xin1a $unit 83.69 56.8 {xlat_tail 61.7 0 outp 51.3 all xlat_pside 62.9 all}
-device xlat_xin1b [mirror $unit] 86.31 56.8 {xlat_tail 61.7 2 outp 51.3 all xlat_pside 62.9 all}
-lead xlat_xin2b xlat_nside 62.3
+device xlat_xin1a $unit 83.69 56.8 {xlat_tail 61.7 0 outp 51.3 all xlat_pside 63.5 all}
+device xlat_xin1b [mirror $unit] 86.31 56.8 {xlat_tail 61.7 2 outp 51.3 all xlat_pside 63.5 all}
+lead xlat_xin2b xlat_nside 62.9
 link xlat_xin1a xlat_tail 61.7 2
 link xlat_xin1b xlat_tail 61.7 1
 bar 61.7 84.54 85.46
 track 60.5 71.8 98.2
 track 61.1 72.4 97.6
 track 61.7 77.56 92.44
-track 62.3 81.41 88.59
-track 62.9 73.645 85.97
-track 62.9 87.45 96.355
+track 62.3 71.8 98.2
+track 62.9 81.41 88.59
+track 63.5 73.645 85.97
+track 63.5 87.45 96.355
 
 # PMOS cross pair, tail switch and inverters
 set unit [mos sg13_lv_pmos $lat_inv_p vddq xlat_seta xlat_outa vddq n]
-device xlat_xinvap $unit 79.195 68.6 {vddq 74.3 {0 2} xlat_outa 75.5 all xlat_seta 76.7 all}
+device xlat_xinvap $unit 79.195 68.6 {vddq 74.3 {0 2} xlat_outa 76.1 all xlat_seta 77.9 all}
 set unit [mos sg13_lv_pmos $lat_inv_p vddq xlat_setb xlat_outb vddq n]
-device xlat_xinvbp [mirror $unit] 90.805 68.6 {vddq 74.3 {1 2} xlat_outb 76.1 all xlat_setb 76.7 all}
+device xlat_xinvbp [mirror $unit] 90.805 68.6 {vddq 74.3 {1 2} xlat_outb 76.7 all xlat_setb 77.9 all}
 set unit [mos sg13_lv_pmos $lat_cross_p xlat_pside xlat_outa xlat_outb vddq n short]
-device xlat_xcrossp1 $unit 81.97 68.6 {xlat_pside 62.9 all vddq 74.3 end xlat_outa 75.5 all xlat_outb 76.1 all}
+device xlat_xcrossp1 $unit 81.97 68.6 {xlat_pside 63.5 all vddq 74.3 end xlat_outa 76.1 all xlat_outb 76.7 all}
 set unit [mos sg13_lv_pmos $lat_cross_p xlat_nside xlat_outb xlat_outa vddq n short]
-device xlat_xcrossp2 [mirror $unit] 88.03 68.6 {xlat_nside 62.9 all vddq 74.3 1 xlat_outa 75.5 all xlat_outb 76.1 all}
+device xlat_xcrossp2 [mirror $unit] 88.03 68.6 {xlat_nside 63.5 all vddq 74.3 1 xlat_outa 76.1 all xlat_outb 76.7 all}
 device xlat_xtail [mos sg13_lv_pmos $lat_tail vddq xlat_tail xlat_latb vddq n] 85 68.6 {
     xlat_tail 61.7 all xlat_latb 74.9 all vddq 74.3 {0 1 3}
 }
 
 # NMOS cross pair, resets and inverters
 set unit [mos sg13_lv_nmos $lat_reset xlat_outa vss xlat_latb vss s]
-device xlat_xreseto1 $unit 75.625 81 {xlat_outa 75.5 all xlat_latb 74.9 all vss 84.7 {0 end}}
+device xlat_xreseto1 $unit 75.625 81 {xlat_outa 76.1 all xlat_latb 74.9 all vss 84.7 {0 end}}
 set unit [mos sg13_lv_nmos $lat_reset xlat_outb vss xlat_latb vss s]
-device xlat_xreseto2 [mirror $unit] 94.375 81 {xlat_outb 76.1 all xlat_latb 74.9 all vss 84.7 {1 end}}
+device xlat_xreseto2 [mirror $unit] 94.375 81 {xlat_outb 76.7 all xlat_latb 74.9 all vss 84.7 {1 end}}
 set unit [mos sg13_lv_nmos $lat_inv_n vss xlat_seta xlat_outa vss s]
 device xlat_xinvan $unit 78.875 81 {vss 84.7 {0 end}}
 set unit [mos sg13_lv_nmos $lat_inv_n vss xlat_setb xlat_outb vss s]
 device xlat_xinvbn [mirror $unit] 91.125 81 {vss 84.7 {1 end}}
 set unit [mos sg13_lv_nmos $lat_cross_n xlat_outa vss xlat_outb vss s short]
-device xlat_xcrossn1 $unit 82.75 81 {xlat_outa 75.5 all vss 84.7 {0 end}}
+device xlat_xcrossn1 $unit 82.75 81 {xlat_outa 76.1 all vss 84.7 {0 end}}
 set unit [mos sg13_lv_nmos $lat_cross_n xlat_outb vss xlat_outa vss s short]
-device xlat_xcrossn2 [mirror $unit] 87.25 81 {xlat_outb 76.1 all vss 84.7 {1 end}}
+device xlat_xcrossn2 [mirror $unit] 87.25 81 {xlat_outb 76.7 all vss 84.7 {1 end}}
 foreach {name net y x1 x2} {
-    xinvan xlat_outa 75.5 78.07 78.39
-    xcrossn2 xlat_outa 75.5 88.68 89.16
-    xinvbn xlat_outb 76.1 91.61 91.93
-    xcrossn1 xlat_outb 76.1 80.84 81.32
-    xinvan xlat_seta 76.7 79.13 79.45
-    xinvbn xlat_setb 76.7 90.55 90.87
+    xinvan xlat_outa 76.1 78.07 78.39
+    xcrossn2 xlat_outa 76.1 88.68 89.16
+    xinvbn xlat_outb 76.7 91.61 91.93
+    xcrossn1 xlat_outb 76.7 80.84 81.32
+    xinvan xlat_seta 77.9 79.13 79.45
+    xinvbn xlat_setb 77.9 90.55 90.87
 } {
     link xlat_$name $net $y
     bar $y $x1 $x2
 }
+# outa and outb run side by side between vss shields, so each sees the
+# other and one shield.
 track 74.3 78.94 107
 track 74.9 72.4 97.6
-track 75.5 75.37 89.16
-track 76.1 80.84 94.63
-track 76.7 73.5 79.45
-track 76.7 90.55 96.5
+track 75.5 71.8 98.2
+track 76.1 75.37 89.16
+track 76.7 80.84 94.63
+track 77.3 71.8 98.2
+track 77.9 73.5 79.45
+track 77.9 90.55 96.5
 
 # SR latch, clock inverter and output buffer
 # The NMOS row faces up and the PMOS row down, so the latch's own nets run
@@ -391,8 +405,13 @@ track 99.5 92.86 120
 track 108.9 79.5 107
 
 # Risers at the two ends: vss, latb, seta and setb
-foreach {x low high} {71.8 60.5 84.7 98.2 60.5 84.7 72.4 61.1 98.3 97.6 61.1 98.3 73.5 76.7 97.7 96.5 76.7 97.7} {
+foreach {x low high} {71.8 60.5 84.7 98.2 60.5 84.7 72.4 61.1 98.3 97.6 61.1 98.3 73.5 77.9 97.7 96.5 77.9 97.7} {
     post $x $low $high
+}
+foreach x {71.8 98.2} {
+    foreach y {62.3 75.5 77.3} {
+        junction $x $y
+    }
 }
 junction 72.4 74.9
 junction 97.6 74.9
@@ -404,12 +423,14 @@ stack 70.9 84.7 1 3
 stack 99.1 84.7 1 3
 
 # SUPPLIES
-# Straps on TopMetal1, 3 um wide, with sheet resistances of 18 mohm/sq
-# typical and 21 mohm/sq at the high corner (the kit's Magic extraction
-# rules, ihp-sg13g2-extract.tech). vddq: 110 um, 0.66 ohm typical to the
-# latch's top row. Quiet vss: 42 um, 0.25 ohm to the preamp's sinks. Latch
-# vss: 86 um, 0.52 ohm. The two vss straps meet only in the bar under the
-# port.
+# Straps on TopMetal1, 3 um wide. Sheet resistance 18 mohm/sq typical and
+# 21 mohm/sq at the high corner (the kit's Magic extraction rules,
+# ihp-sg13g2-extract.tech), so from the port: vddq 109 um, 0.65 ohm
+# (0.76 ohm) to the latch's top row. Quiet vss 41 um, 0.24 ohm (0.29 ohm)
+# to the preamp's sinks. Latch vss 85 um, 0.51 ohm (0.59 ohm). The two vss
+# straps meet only in the bar under the port. Note that each tap from a
+# strap down to a block's Metal3 track is one cut per via level, about
+# 20 ohm by the same rules, and the tracks are 0.29 um wide.
 rect metal6 105.5 0 108.5 110
 foreach y {15.3 52.3 74.3 108.9} {
     stack 107 $y 3 6
