@@ -185,9 +185,8 @@ track 52.3 101.69 118
 track 38.9 65.825 91.38
 track 40.1 73.325 120
 track 41.3 75.22 115.59
-foreach y {38.3 39.5 40.7} {
-    track $y 64.5 97
-}
+track 38.3 64.5 97
+track 39.5 64.5 119.4
 post 96.8 38.3 40.7
 junction 96.8 39.5
 
@@ -215,7 +214,7 @@ set leads {outp 51.3 all outn 52.5 all sh 39.5 all vss 40.7 0}
 device xpre_xeq1 [mos sg13_lv_nmos $pre_equalizer outp outn sh vss s spread] 25.785 46 $leads
 device xpre_xeq2 [mirror [mos sg13_lv_nmos $pre_equalizer outn outp sh vss s spread]] 43.275 46 $leads
 track 37.7 10 108.95
-track 40.7 10 111.7
+track 40.7 10 119.4
 track 39.5 24.98 58.9
 post 58.9 17.1 39.5
 
@@ -264,34 +263,42 @@ track 142.4 33.1 37.18
 # Input pair
 # ABBA with xin1 in the middle, gates down to the preamp's outputs, drains
 # and tail up. Each drain pair crosses the axis once, pside on the upper
-# track beside its own half, nside on the track below and then up to its
-# own half, with a vss shield between nside and the tail. The space left of
+# track from its own half, nside on the lower one from its own half, with
+# pside's drains on the outer strips of the inner units and nside's on the
+# inner strips of the outer units, so the two tracks differ by 1.9 um
+# (3.7 um with all drains inward, which left -3.2 mV of offset at tap 32 on
+# the extraction). No shield runs beside them, so neither track has a vss
+# neighbour that the other lacks. The space left of
 # x 70.5 and right of x 99.5, y 54 to 60, outside the tap ring, is kept free
 # for a mirror pair of isolation switches in the gate leads.
 set unit [mos sg13_lv_nmos $lat_reset xlat_pside vss xlat_latb vss n]
 device xlat_xresetp1 $unit 73.9 56.8 {xlat_pside 63.5 all xlat_latb 61.1 all vss 60.5 {0 2}}
 set unit [mos sg13_lv_nmos $lat_reset xlat_nside vss xlat_latb vss n]
-device xlat_xresetp2 [mirror $unit] 96.1 56.8 {xlat_nside 63.5 all xlat_latb 61.1 all vss 60.5 {1 2}}
+device xlat_xresetp2 [mirror $unit] 96.1 56.8 {xlat_nside 62.9 all xlat_latb 61.1 all vss 60.5 {1 2}}
 set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_tail xlat_tail xlat_tail n]
 device xlat_dummy1 $unit 78.45 56.8 {xlat_tail 61.7 {0 1 2 4}}
 device xlat_dummy2 [mirror $unit] 91.55 56.8 {xlat_tail 61.7 {1 2 3 4}}
 set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_nside outn xlat_tail s]
-device xlat_xin2a $unit 81.07 56.8 {xlat_tail 61.7 {0 2} outn 52.5 all xlat_nside 62.9 all}
-device xlat_xin2b [mirror $unit] 88.93 56.8 {xlat_tail 61.7 {1 2} outn 52.5 all xlat_nside 63.5 all}
-set unit [mos sg13_lv_pmos $lat_pair xlat_tail xlat_pside outp xlat_tail s]
+device xlat_xin2a $unit 81.07 56.8 {xlat_tail 61.7 0 outn 52.5 all xlat_nside 62.9 all}
+device xlat_xin2b [mirror $unit] 88.93 56.8 {xlat_tail 61.7 2 outn 52.5 all xlat_nside 62.9 all}
+set unit [mos sg13_lv_pmos $lat_pair xlat_pside xlat_tail outp xlat_tail s]
 device xlat_xin1a $unit 83.69 56.8 {xlat_tail 61.7 0 outp 51.3 all xlat_pside 63.5 all}
 device xlat_xin1b [mirror $unit] 86.31 56.8 {xlat_tail 61.7 2 outp 51.3 all xlat_pside 63.5 all}
-lead xlat_xin2b xlat_nside 62.9
+# The xin2 units' rings are tapped at their outer corners, so that each
+# drain lead has the tail's strip and ring leads on the same side.
+foreach x {80.22 89.78} {
+    stack $x 59.39 1 4
+    riser $x 59.39 61.7
+    junction $x 61.7
+}
 link xlat_xin1a xlat_tail 61.7 2
 link xlat_xin1b xlat_tail 61.7 1
 bar 61.7 84.54 85.46
 track 60.5 71.8 98.2
 track 61.1 72.4 97.6
 track 61.7 77.56 92.44
-track 62.3 71.8 98.2
-track 62.9 81.41 88.59
-track 63.5 73.645 85.97
-track 63.5 87.45 96.355
+track 62.9 81.41 96.355
+track 63.5 73.645 86.65
 
 # PMOS cross pair, tail switch and inverters
 set unit [mos sg13_lv_pmos $lat_inv_p vddq xlat_seta xlat_outa vddq n]
@@ -301,7 +308,7 @@ device xlat_xinvbp [mirror $unit] 90.805 68.6 {vddq 74.3 {1 2} xlat_outb 76.7 al
 set unit [mos sg13_lv_pmos $lat_cross_p xlat_pside xlat_outa xlat_outb vddq n short]
 device xlat_xcrossp1 $unit 81.97 68.6 {xlat_pside 63.5 all vddq 74.3 end xlat_outa 76.1 all xlat_outb 76.7 all}
 set unit [mos sg13_lv_pmos $lat_cross_p xlat_nside xlat_outb xlat_outa vddq n short]
-device xlat_xcrossp2 [mirror $unit] 88.03 68.6 {xlat_nside 63.5 all vddq 74.3 1 xlat_outa 76.1 all xlat_outb 76.7 all}
+device xlat_xcrossp2 [mirror $unit] 88.03 68.6 {xlat_nside 62.9 all vddq 74.3 1 xlat_outa 76.1 all xlat_outb 76.7 all}
 device xlat_xtail [mos sg13_lv_pmos $lat_tail vddq xlat_tail xlat_latb vddq n] 85 68.6 {
     xlat_tail 61.7 all xlat_latb 74.9 all vddq 74.3 {0 1 3}
 }
@@ -409,7 +416,7 @@ foreach {x low high} {71.8 60.5 84.7 98.2 60.5 84.7 72.4 61.1 98.3 97.6 61.1 98.
     post $x $low $high
 }
 foreach x {71.8 98.2} {
-    foreach y {62.3 75.5 77.3} {
+    foreach y {75.5 77.3} {
         junction $x $y
     }
 }
