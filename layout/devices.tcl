@@ -54,14 +54,14 @@ proc item_new {width height} {
 }
 
 # MOS: strips alternate even and odd nets from the left. The gate leaves
-# from a pad left of the first strip and the bulk from the ring corner on the
-# right, both on the side given by dir.
+# from a pad left of the first strip on the side given by dir, and the bulk
+# has a pin at both right-hand corners of the ring.
 # On one finger the generator's gate strap can come within 0.15 um of the
 # strips, so single fingers keep separate gate pads and get their own strap,
 # raised clear of the strip ends. Below 1 um the generator's gate pads themselves
 # sit too close to the strips, so those devices are drawn without any Via1
 # and get short Via1 pads here.
-# Strips marked short also get only a Via1 pad at their middle instead of the
+# Strips marked short get only a Via1 pad near one end instead of the
 # generator's Metal2 along the finger, which keeps the coupling between
 # neighbouring strips to Metal1. A spread single finger leaves from both ends.
 proc mos {type size even odd gate bulk dir {strips full}} {
@@ -148,8 +148,7 @@ proc mos {type size even odd gate bulk dir {strips full}} {
     return $item
 }
 
-# rppd: both heads and the ring leave towards the row's channel, so the far
-# head's wire runs over the body.
+# rppd: a pin at each head and at two corners of the ring
 proc rppd {size top bottom bulk} {
     set w [dict get $size w]
     set l [dict get $size l]
