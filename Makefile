@@ -86,14 +86,28 @@ offset-corners: extract
 		grep "row offset_sigma" build/decks/offset_sigma.$$corner.txt || exit 1; \
 	done
 
-# Trip point minus held through the string at taps 0, 32 and 63, rail at four times the tap
+# Trip point minus held through the string, rail at four times the tap, two
+# runs at a time. A run that prints no figure fails the target after the table.
+OFFSET_TAPS := 0 8 32 56 63
+OFFSET_CORNERS := tt slow_cold fast_hot
+
 systematic-offset: extract
 	mkdir -p build/decks
-	for tap in 0 32 63; do \
-		tclsh scripts/run_deck.tcl tt benches/offset.sp tap=$$tap > build/decks/offset_tap$$tap.txt || exit 1; \
-		grep -q "offset_mv = " build/decks/offset_tap$$tap.txt || exit 1; \
-		echo "tap $$tap: $$(grep 'offset_mv = ' build/decks/offset_tap$$tap.txt)"; \
-	done
+	rm -f build/decks/offset.*.tap*.txt
+	status=0; \
+	for corner in $(OFFSET_CORNERS); do for tap in $(OFFSET_TAPS); do echo $$corner $$tap; done; done | \
+		xargs -P 2 -n 2 sh -c 'tclsh scripts/run_deck.tcl $$0 benches/offset.sp tap=$$1 > build/decks/offset.$$0.tap$$1.txt' \
+		|| status=1; \
+	printf '%-5s' tap; for corner in $(OFFSET_CORNERS); do printf '%12s' $$corner; done; echo " (offset_mv)"; \
+	for tap in $(OFFSET_TAPS); do \
+		printf '%-5s' $$tap; \
+		for corner in $(OFFSET_CORNERS); do \
+			value=$$(sed -n 's/^.* offset_mv = //p' build/decks/offset.$$corner.tap$$tap.txt 2>/dev/null); \
+			if [ -z "$$value" ]; then value=withheld; status=1; fi; \
+			printf '%12s' $$value; \
+		done; echo; \
+	done; \
+	exit $$status
 
 # Full 64-tap sweep on the model, with the parameters of the last sign-off run at tt
 MODEL_PARAMS ?= build/signoff/sampler/spec/model/tt/sampler_model.params
