@@ -11,7 +11,10 @@ vrail rail_src 0 {4*vheld}
 rrail rail_src rail 10
 
 * CLOCK AND POWER-DOWN
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+* clock_low is raised to vdd for the static run, which stops the clock high
+* with the S/H tracking.
+.param clock_low=0
+vclk clk_src 0 pulse({clock_low} {vdd} 0 100p 100p 9.9n 20n)
 rclk clk_src clk 50
 vpd pd_src 0 0
 rpd pd_src pd 2k
@@ -41,51 +44,91 @@ xdut rail reflo refhi clk pd
 .nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
-save v(xdut.sh) v(xdut.lat) v(xdut.xcore.held) v(vddq)
+save v(xdut.sh) v(xdut.lat) v(xdut.xcore.held) v(xdut.xcore.a) v(vddq)
 tran 20p 625n
+rusage time
 let half = v(vddq)[0] / 2
-let fail = 0
+set fail = 0
 
 * SAMPLE EDGE
 * The falling clk edge at 610 ns, well after start-up
 let t_sample = -1
 meas tran t_sample when v(xdut.sh)=$&half fall=1 td=605n
-if t_sample < 605n
-  let fail = 1
+if t_sample lt 605n
+  set fail = 1
 end
 let t_latch = -1
 meas tran t_latch when v(xdut.lat)=$&half rise=1 td=605n
-if t_latch < t_sample
-  let fail = 1
+if t_latch lt t_sample + 0.3n
+  set fail = 1
 end
 
-* PEDESTAL
-* Before the sh edge the S/H tracks a settled node a. After it the held node
-* is read halfway to the latch edge, before any kickback from the latch.
-let settle = t_latch - t_sample
-if settle < 0.3n
-  let fail = 1
-end
+* PEDESTAL AND DRIFT
+* Held is read before the sh edge and 100 ps before lat rises, where the
+* comparator uses it. The drift runs from 100 ps after the sh midpoint, once
+* the switch and its dummy have switched, to that instant.
 let t_before = t_sample - 0.2n
-let t_after = t_sample + settle / 2
+let t_hold = t_sample + 0.1n
+let t_edge = t_latch - 0.1n
 let v_before = -1
-let v_after = -1
+let v_hold = -1
+let v_edge = -1
 meas tran v_before find v(xdut.xcore.held) at=$&t_before
-meas tran v_after find v(xdut.xcore.held) at=$&t_after
-if v_before < 0
-  let fail = 1
+meas tran v_hold find v(xdut.xcore.held) at=$&t_hold
+meas tran v_edge find v(xdut.xcore.held) at=$&t_edge
+if v_before lt 0
+  set fail = 1
 end
-if v_after < 0
-  let fail = 1
+if v_hold lt 0
+  set fail = 1
+end
+if v_edge lt 0
+  set fail = 1
+end
+let value = v_edge
+set held_edge = $&value
+let value = v(vddq)[0]
+set supply = $&value
+
+if $fail = 0
+  let pedestal_mv = abs(v_edge - v_before) * 1e3
+  let drift_mv = (v_edge - v_hold) * 1e3
+  let settle_ns = (t_latch - t_sample) * 1e9
+  echo "pedestal_mv = $&pedestal_mv"
+  echo "drift_mv = $&drift_mv"
+  echo "settle_ns = $&settle_ns"
+else
+  echo "pedestal: sample or latch edge not found, figures withheld"
 end
 
-if fail = 0
-  let pedestal_mv = abs(v_after - v_before) * 1e3
-  echo "pedestal_mv = $&pedestal_mv"
-else
-  echo "pedestal: sample or latch edge not found, figure withheld"
-end
+* STATIC RUN
+* The clock stopped high keeps the S/H tracking with no latch activity, so
+* node a is the attenuator's own DC output at this rail. It must be still
+* over the last 50 ns.
+alterparam clock_low=$supply
+reset
+tran 20p 100n
 rusage time
+let a_late = -1
+let a_end = -1
+meas tran a_late find v(xdut.xcore.a) at=50n
+meas tran a_end find v(xdut.xcore.a) at=99n
+if a_late lt 0
+  set fail = 1
+end
+if a_end lt 0
+  set fail = 1
+end
+if abs(a_end - a_late) gt 50e-6
+  set fail = 1
+end
+
+if $fail = 0
+  let held_error_mv = ($held_edge - a_end) * 1e3
+  echo "held_error_mv = $&held_error_mv"
+else
+  echo "pedestal: a figure above was withheld, or node a did not settle with the clock stopped, held_error_mv withheld"
+end
 .endc
 
 .end
