@@ -4,7 +4,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl netlists layout extract layout-png sweep test tcltest signoff cpu margin preamp settling pedestal-edges \
-	crossings offset-corners systematic-offset preamp-edge kickback distribution plots clean
+	crossings offset-corners systematic-offset sweep-worst-phase preamp-edge kickback distribution plots clean
 
 all: rtl netlists
 
@@ -39,6 +39,17 @@ layout-png: layout
 # MAIN JOB
 sweep: rtl
 	signoff sim $(CONFIG) sweep --corner tt
+
+# The sweep at slow_cold with its samples at the worst phase, 15 degrees past
+# a multiple of 30, where the margin is 1.5 mV at the comparator. A count
+# outside its window is recorded, not failed, but a run without a count error
+# fails.
+sweep-worst-phase: rtl extract
+	mkdir -p build/decks
+	-signoff sim $(CONFIG) sweep --corner slow_cold --at sample_phase=15 \
+		--out build/signoff/sweep_worst_phase > build/decks/sweep_worst_phase.txt 2>&1
+	cat build/decks/sweep_worst_phase.txt
+	grep -q "count_error = " build/decks/sweep_worst_phase.txt
 
 # TESTS
 test: all layout

@@ -7,12 +7,21 @@ vrefhi refhi 0 {vrefhi}
 
 * RAIL BOUNCE
 * 150 mV at 5/12 of the sample rate, so twelve decisions visit twelve phases
-* 30 degrees apart. The phase puts every sampling instant 1.5 degrees past a
-* multiple of 30 degrees: sh falls about 0.1 ns after the clk edge at 10 ns
-* (75.75 degrees of the bounce), hence -74.25 degrees at t = 0.
+* 30 degrees apart. sample_phase puts every sampling instant that far past a
+* multiple of 30 degrees. At 1.5 degrees every sample lies at least 7.0 mV
+* from a coarse tap at the comparator and none ties at tap 32, while at
+* 15 degrees, the worst phase, the margin is 1.5 mV. The control section sets
+* the bounce's phase from the sh edge that it measures, because sh falls
+* 0.12 to 0.2 ns after the clk edge depending on the corner.
 .param fbounce={50e6 * 5 / 12}
-vrail rail_src 0 sin({vrail} 0.15 {fbounce} 0 0 -74.25)
+.param sample_phase=1.5
+vrail rail_src 0 sin({vrail} 0.15 {fbounce} 0 0 0)
 rrail rail_src rail 10
+
+* The control section reads the bounce's settings from these nodes.
+vrail_centre rail_centre 0 {vrail}
+vfbounce fbounce 0 {fbounce}
+vsample_phase sample_phase 0 {sample_phase}
 
 * CLOCK, RESET AND START
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
@@ -146,16 +155,53 @@ xdut rail reflo refhi clk pd
 .nodeset v(xdut.xcore.xlat_q)=0 v(xdut.xcore.xlat_qb)={vdd}
 
 .control
-save v(valid) v(busy) v(pd) v(cmp) v(vddq) v(xdut.sh) v(tap8)
+save v(valid) v(busy) v(pd) v(cmp) v(vddq) v(xdut.sh) v(xdut.lat) v(tap8)
++ v(xdut.xcore.held) v(xdut.vth) v(rail_centre) v(fbounce) v(sample_phase)
 + v(index5) v(index4) v(index3) v(index2) v(index1) v(index0)
 + v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+set fail = 0
+
+* SAMPLING INSTANT
+* The run pauses at 120 ns, two samples after pd is released at the 60 ns
+* edge, and the bounce is moved to its phase before it goes on. The clock
+* generator alone times sh, so the later samples fall where these do. The
+* sequencer runs in d_cosim, which cannot be started twice in one session,
+* so the run is paused rather than repeated.
+stop when time gt 120e-9
 tran 20p 2560n
+let half = v(vddq)[0] / 2
+let t_sh = -1
+meas tran t_sh when v(xdut.sh)=$&half fall=1 td=100n
+if t_sh lt 100n
+  set fail = 1
+end
+let centre = v(rail_centre)[0]
+let frequency = v(fbounce)[0]
+let phase = v(sample_phase)[0] - 360 * frequency * t_sh
+let phase = phase - 360 * floor(phase / 360)
+set bounce_phase = $&phase
+alter vrail sin = [ $&centre 0.15 $&frequency 0 0 $&phase ]
+delete all
+resume
 rusage time
-echo "sample_phase_deg = 1.5"
+let half = v(vddq)[0] / 2
+
+* The phase that the samples took, from an sh edge late in the sweep
+let t_sh = -1
+meas tran t_sh when v(xdut.sh)=$&half fall=1 td=2000n
+if t_sh lt 2000n
+  set fail = 1
+end
+let phase = 360 * frequency * t_sh + $bounce_phase
+let phase = phase - 30 * floor(phase / 30)
+if $fail = 0
+  echo "sample_phase_deg = $&phase"
+else
+  echo "sweep: sh edge not found, sample_phase_deg withheld"
+end
 
 * TAP CHANGE
 * Tap 8 must move while the S/H tracks, well before the next sample
-let half = v(vddq)[0] / 2
 let t_tap8 = -1
 meas tran t_tap8 when v(tap8)=$&half rise=1
 let sh_at_tap8 = -1
@@ -177,6 +223,40 @@ if measured = 1
   echo "tap_in_track = $&tap_in_track"
 else
   echo "sweep: tap 8 edge or next sample not found, tap figures withheld"
+end
+
+* DECISIONS
+* held and vth 100 ps before every lat rise, where the comparator reads
+* them. The report assigns each to its tap. pd rises at the end of the sweep,
+* and the last lat rise lies about 8 ns before it.
+let t_stop = -1
+meas tran t_stop when v(pd)=$&half rise=1 td=100n
+if t_stop lt 100n
+  set fail = 1
+end
+if $fail = 0
+  echo "time held vth" > sweep_decisions.txt
+  let t_from = 0
+  let t_next = 0
+  while t_next lt t_stop
+    let t_lat = -1
+    meas tran t_lat when v(xdut.lat)=$&half rise=1 td=$&t_from
+    if t_lat gt t_from
+      let t_edge = t_lat - 100e-12
+      let held = -1
+      let vth = -1
+      meas tran held find v(xdut.xcore.held) at=$&t_edge
+      meas tran vth find v(xdut.vth) at=$&t_edge
+      echo "$&t_edge $&held $&vth" >> sweep_decisions.txt
+      let t_from = t_lat + 1e-9
+      let t_next = t_lat + 20e-9
+    else
+      echo "sweep: a lat edge is missing after $&t_from s"
+      let t_next = t_stop
+    end
+  end
+else
+  echo "sweep: sampling instant or end of the sweep not found, decisions not written"
 end
 
 set wr_singlescale

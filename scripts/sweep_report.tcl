@@ -2,14 +2,16 @@ source [file join [file dirname [file normalize [info script]]] arcsine.tcl]
 
 namespace eval sweep_report {
     variable file_name sweep_out.txt
+    variable decisions_name sweep_decisions.txt
+    variable period 20e-9
     variable bits {valid index5 index4 index3 index2 index1 index0
                    count7 count6 count5 count4 count3 count2 count1 count0}
 }
 
 # READ THE WRDATA TABLE
 
-# Reads a wrdata file written with wr_singlescale and wr_vecnames, and returns a dict of
-# column name to list of values. v(name) is stored as name.
+# Reads a wrdata file written with wr_singlescale and wr_vecnames, or the bench's table of
+# decisions, and returns a dict of column name to list of values. v(name) is stored as name.
 proc sweep_report::read_table {path} {
     if {![file readable $path]} {
         error "no readable file $path"
@@ -54,7 +56,8 @@ proc sweep_report::read_table {path} {
 # DECODE THE VALID PULSES
 
 # Reads index and count at the middle of every valid pulse and returns a list of
-# {index count} pairs. The bits change together with valid, so the pulse edges are avoided.
+# {index count rise} triples. The bits change together with valid, so the pulse edges are
+# avoided.
 proc sweep_report::decode {table} {
     variable bits
     foreach name $bits {
@@ -83,7 +86,7 @@ proc sweep_report::decode {table} {
             set rise [lindex $times $point]
         } elseif {$rise ne "" && $level <= $threshold} {
             set middle [expr {($rise + [lindex $times $point]) / 2.0}]
-            lappend pulses [read_word $table $times $middle $high]
+            lappend pulses [list {*}[read_word $table $times $middle $high] $rise]
             set rise ""
         }
     }
@@ -148,12 +151,76 @@ proc sweep_report::report {pulses} {
     return $lines
 }
 
+# MARGIN OF EVERY DECISION
+
+# A valid pulse rises at the clock edge that registers its tap's last decision, so the
+# tap's decisions are the lat edges of the periods just before it. Returns the margin
+# lines (held minus vth in mV, for every decision in tap order), each tap's decisions
+# with held above vth, how many counts that leaves unexplained, and the least margin
+# with its tap last.
+proc sweep_report::margins {pulses table} {
+    variable period
+    foreach name {held vth} {
+        if {![dict exists $table $name]} {
+            error "decision column $name is missing"
+        }
+    }
+    set times [dict get $table time]
+    set held [dict get $table held]
+    set vth [dict get $table vth]
+    foreach time $times level $held threshold $vth {
+        if {$level <= 0 || $threshold <= 0} {
+            error "the decision at $time s has no held or vth value"
+        }
+    }
+
+    set lines {}
+    set least Inf
+    set least_tap ""
+    set against 0
+    foreach pulse [lsort -integer -index 0 $pulses] {
+        lassign $pulse tap count rise
+        set start [expr {$rise - $arcsine::decisions * $period}]
+        set margins {}
+        foreach time $times level $held threshold $vth {
+            if {$time >= $start && $time < $rise} {
+                lappend margins [expr {($level - $threshold) * 1e3}]
+            }
+        }
+        if {[llength $margins] != $arcsine::decisions} {
+            error "tap $tap has [llength $margins] decisions where $arcsine::decisions were due"
+        }
+        set above 0
+        set slot 0
+        foreach margin $margins {
+            lappend lines [format "margin_%d_%d = %.3f" $tap $slot $margin]
+            if {$margin > 0} {
+                incr above
+            }
+            if {abs($margin) < $least} {
+                set least [expr {abs($margin)}]
+                set least_tap $tap
+            }
+            incr slot
+        }
+        lappend lines "above_$tap = $above"
+        incr against [expr {abs($count - $above)}]
+    }
+    lappend lines "against_sign = $against"
+    lappend lines [format "least_margin_mv = %.3f" $least] "least_margin_tap = $least_tap"
+    return $lines
+}
+
 proc sweep_report::main {} {
     variable file_name
+    variable decisions_name
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set lines [report [decode [read_table [file join $::env(SIGNOFF_DIR) $file_name]]]]
+    set pulses [decode [read_table [file join $::env(SIGNOFF_DIR) $file_name]]]
+    set lines [report $pulses]
+    set decisions [read_table [file join $::env(SIGNOFF_DIR) $decisions_name]]
+    set lines [concat [margins $pulses $decisions] $lines]
     puts [join $lines "\n"]
 }
 
