@@ -59,7 +59,7 @@ xdut rail reflo refhi clk pd
 .control
 * The row's overdrive. The datasheet's plot script replaces this line.
 set overdrive = 5e-3
-save v(cmp) v(xdut.lat) v(vddq) v(rail_src) v(xdut.xcore.held) v(xdut.pbias)
+save v(cmp) v(xdut.lat) v(vddq) v(rail_src) v(xdut.xcore.held) v(xdut.vth) v(xdut.pbias)
 set fail = 0
 
 * TRIP SEARCH
@@ -135,6 +135,23 @@ foreach stage 0 1
     set fail = 1
   end
   set held = $&value
+
+  * vth at the trip point is read from the string, settled before the sample
+  * in the flip cycle and the cycle before it
+  let tk = flip * 20e-9 + 9.9e-9
+  let above = -1
+  meas tran above find v(xdut.vth) at=$&tk
+  let tk = tk - 20e-9
+  let below = -1
+  meas tran below find v(xdut.vth) at=$&tk
+  if above lt 0
+    set fail = 1
+  end
+  if below lt 0
+    set fail = 1
+  end
+  let value = 0.5 * (above + below)
+  set vth_trip = $&value
 end
 
 * TOGGLE
@@ -182,6 +199,8 @@ if $fail = 0
   echo "decision_ns = $&decision_ns"
   echo "trip_mv = $&trip_mv"
   echo "held_mv = $&held_mv"
+  let trip_offset_mv = ($vth_trip - $held) * 1e3
+  echo "trip_offset_mv = $&trip_offset_mv"
 else
   echo "decision: bias off, or no valid trip point or toggle, figure withheld"
 end
