@@ -8,11 +8,12 @@ vrefhi refhi 0 {vrefhi}
 * RAIL BOUNCE
 * 150 mV at 5/12 of the sample rate, so twelve decisions visit twelve phases
 * 30 degrees apart. sample_phase puts every sampling instant that far past a
-* multiple of 30 degrees. At 1.5 degrees every sample lies at least 7.0 mV
-* from a coarse tap at the comparator and none ties at tap 32, while at
-* 15 degrees, the worst phase, the margin is 1.5 mV. The control section sets
-* the bounce's phase from the sh edge that it measures, because sh falls
-* 0.12 to 0.2 ns after the clk edge depending on the corner.
+* multiple of 30 degrees. At 1.5 degrees no sample ties with tap 32, and a
+* common shift of 7.0 mV at the comparator is needed to take a count more
+* than one from its ideal. At 15 degrees, the worst phase, 1.5 mV is enough.
+* The control section sets the bounce's phase from the sh edge that it
+* measures, because sh falls 0.12 to 0.2 ns after the falling clk edge
+* depending on the corner.
 .param fbounce={50e6 * 5 / 12}
 .param sample_phase=1.5
 vrail rail_src 0 sin({vrail} 0.15 {fbounce} 0 0 0)
