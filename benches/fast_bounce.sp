@@ -1,4 +1,4 @@
-crest of a 500 MHz rail bounce recorded against the same crest from DC
+crest of a fast rail bounce recorded against the same crest from DC
 
 .param tap=32
 
@@ -14,20 +14,33 @@ vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 rclk clk_src clk 50
 
 * RAIL
-* rail_dc plus bounce at 500 MHz, ten times the clock, so every sample lands
-* on the same phase of the bounce. bounce is 0 for the DC runs, and phase is
-* set from the measured sampling instant.
-.param rail_dc=1.2
+* rail_dc plus a bounce at a multiple of the clock, so every sample lands on
+* the same phase of the bounce. bounce_case picks the frequency and the
+* centre of the bounce:
+*   1  350 MHz on 1.2 V
+*   2  400 MHz on 1.2 V
+*   3  500 MHz on 1.2 V
+*   4  500 MHz on 1.45 V
+* bounce is 0 for the DC runs, and phase is set from the measured sampling
+* instant.
+.param bounce_case=3
+.param fbounce={bounce_case < 1.5 ? 350e6 : (bounce_case < 2.5 ? 400e6 : 500e6)}
+.param rail_centre={bounce_case > 3.5 ? 1.45 : 1.2}
+.param rail_dc={rail_centre}
 .param bounce=0
 .param phase=90
-vrail rail_src 0 sin({rail_dc} {bounce} 500meg 0 0 {phase})
+vrail rail_src 0 sin({rail_dc} {bounce} {fbounce} 0 0 {phase})
 rrail rail_src rail 10
+
+* The control section reads the case from these nodes.
+vfbounce fbounce 0 {fbounce}
+vrail_centre rail_centre 0 {rail_centre}
 
 * THRESHOLD STAIRCASE
 * reflo and refhi ride on the staircase with the string's bench span, so the
 * selected tap sits at sbase + k sstep in cycle k. Each step lands 0.5 ns
 * after the rising clk edge, while the S/H tracks.
-.param sbase=0.291
+.param sbase={rail_centre / 4 - 9e-3}
 .param sstep=2e-3
 bstair stair 0 v = {sbase} + {sstep} * max(0, floor((time - 20.5n) / 20n)
 + + min(1, ((time - 20.5n) / 20n - floor((time - 20.5n) / 20n)) * 200))
@@ -58,15 +71,16 @@ xdut rail reflo refhi clk pd
 .nodeset v(xdut.xcore.xlat_q)={vdd} v(xdut.xcore.xlat_qb)=0
 
 .control
-save v(cmp) v(xdut.sh) v(vddq) v(rail_src) v(xdut.pbias) v(stair)
+save v(cmp) v(xdut.sh) v(vddq) v(rail_src) v(xdut.pbias) v(stair) v(fbounce) v(rail_centre)
 set fail = 0
 
 * TRIP SEARCHES
 * Each rail gets a coarse staircase of 2 mV and a fine one of 0.25 mV around
-* the coarse result. DC 1.35 V starts from the DC 1.2 V trip point plus
-* 37.5 mV, and the bounce from the DC 1.35 V trip point, with room below it
-* for the loss. The bounce is searched twice: with its crest on the sh
-* midpoint, and 30 degrees (167 ps) earlier. Cycle 0 settles, and the first
+* the coarse result. The DC crest level (centre + 150 mV) starts from the DC
+* centre's trip point plus 37.5 mV, and the bounce from the DC crest's trip
+* point, with room below it for the loss. The bounce is searched twice: with
+* its crest on the sh midpoint, and 30 degrees of the bounce earlier (167 ps
+* at 500 MHz). Cycle 0 settles, and the first
 * cycle with cmp low has the tap above the trip point while the cycle before
 * has it below. Each tran is timed before the next reset clears its count.
 foreach stage 0 1 2 3 4 5 6 7
@@ -79,14 +93,16 @@ foreach stage 0 1 2 3 4 5 6 7
     set start = $&value
     set step = 2e-3
     set levels = 4
-    alterparam rail_dc=1.35
+    let value = $centre + 0.15
+    set crest_dc = $&value
+    alterparam rail_dc=$crest_dc
   end
   if $stage = 4
     let value = $trip_high - 9e-3
     set start = $&value
     set step = 2e-3
     set levels = 6
-    alterparam rail_dc=1.2
+    alterparam rail_dc=$centre
     alterparam bounce=0.15
     alterparam phase=$phase
   end
@@ -120,6 +136,13 @@ foreach stage 0 1 2 3 4 5 6 7
     set half = $&value
     let value = v(stair)[0]
     set start = $&value
+    let value = v(fbounce)[0]
+    set frequency = $&value
+    let value = v(rail_centre)[0]
+    set centre = $&value
+    if $frequency lt 300e6
+      set fail = 1
+    end
     let headroom = v(vddq)[0] - v(xdut.pbias)[0]
     if headroom lt 0.3
       set fail = 1
@@ -127,13 +150,14 @@ foreach stage 0 1 2 3 4 5 6 7
 
     * SAMPLING INSTANT
     * sh falls at the same instant in every cycle. The phase puts the
-    * rail's crest on it: 360 f t_sample + phase = 90 degrees.
+    * rail's crest on it: 360 f t_sample + phase = 90 degrees. f is a
+    * multiple of the clock, so the cycle of the edge does not matter.
     let t_sample = -1
     meas tran t_sample when v(xdut.sh)=$half fall=1 td=25n
     if t_sample lt 25n
       set fail = 1
     end
-    let value = 90 - 360 * 500e6 * (t_sample - 20e-9)
+    let value = 90 - 360 * $frequency * (t_sample - 20e-9)
     set phase = $&value
   end
 
@@ -179,7 +203,7 @@ foreach stage 0 1 2 3 4 5 6 7
     meas tran t_bounce when v(xdut.sh)=$half fall=1 td=25n
     let crest = -1
     meas tran crest find v(rail_src) at=$&t_bounce
-    if crest lt 1.349
+    if crest lt $centre + 0.149
       set fail = 1
     end
     let value = crest
@@ -213,16 +237,20 @@ if $fail = 0
   let amplitude = sqrt(x0 * x0 + quadrature * quadrature)
   let loss = amplitude / ($trip_high - $trip_low)
   let recorded_db = abs(20 * log10(loss))
-  let lead_ps = atan(quadrature / x0) / (2 * pi * 500e6) * 1e12
+  let lead_ps = atan(quadrature / x0) / (2 * pi * $frequency) * 1e12
   let on_midpoint_db = abs(20 * log10(x0 / ($trip_high - $trip_low)))
-  let trip_dc_1p2_mv = $trip_low * 1e3
-  let trip_dc_1p35_mv = $trip_high * 1e3
+  let bounce_mhz = $frequency / 1e6
+  let centre_v = $centre
+  let trip_dc_centre_mv = $trip_low * 1e3
+  let trip_dc_crest_mv = $trip_high * 1e3
   let trip_bounce_mv = $trip_bounce * 1e3
-  let crest_mv = ($crest_level - 1.2) * 1e3
+  let crest_mv = ($crest_level - $centre) * 1e3
   let trip_early_mv = $trip_early * 1e3
   echo "recorded_db = $&recorded_db"
-  echo "trip_dc_1p2_mv = $&trip_dc_1p2_mv"
-  echo "trip_dc_1p35_mv = $&trip_dc_1p35_mv"
+  echo "bounce_mhz = $&bounce_mhz"
+  echo "centre_v = $&centre_v"
+  echo "trip_dc_centre_mv = $&trip_dc_centre_mv"
+  echo "trip_dc_crest_mv = $&trip_dc_crest_mv"
   echo "trip_bounce_mv = $&trip_bounce_mv"
   echo "crest_at_sample_mv = $&crest_mv"
   echo "trip_early_mv = $&trip_early_mv"

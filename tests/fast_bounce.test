@@ -20,11 +20,14 @@ proc crest_block {} {
 }
 
 # Runs the block on the given trip points (an empty value leaves the
-# variable unset) and returns its printed figures as a dict.
-proc crest {low high bounce early} {
+# variable unset) and returns its printed figures as a dict. The bounce's
+# frequency and centre are those of the 500 MHz case on 1.2 V unless given.
+proc crest {low high bounce early {frequency 500e6} {centre 1.2}} {
     # A divider and its operating point give ngspice a run, so a clean
     # batch run exits with 0.
-    set deck "crest formula test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nset fail = 0\nset crest_level = 1.35\n"
+    set crest_level [expr {$centre + 0.15}]
+    set deck "crest formula test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nset fail = 0\n"
+    append deck "set frequency = $frequency\nset centre = $centre\nset crest_level = $crest_level\n"
     foreach {name value} [list trip_low $low trip_high $high trip_bounce $bounce trip_early $early] {
         if {$value ne ""} {
             append deck "set $name = $value\n"
@@ -77,6 +80,19 @@ test crest-lagging {the same crest with the instant 10 degrees late gives the le
     list [near [dict get $figures recorded_db] 0.9151 0.005] \
         [near [dict get $figures lead_ps] -55.56 0.5]
 } -result {1 1}
+
+test crest-slower {at 350 MHz the same lead of 10 degrees is 79.4 ps} -body {
+    set figures [crest {*}[points 0.9 10] 350e6]
+    list [near [dict get $figures recorded_db] 0.9151 0.005] \
+        [near [dict get $figures lead_ps] 79.37 0.5] \
+        [dict get $figures bounce_mhz]
+} -result {1 1 350}
+
+test crest-high-centre {the crest of a bounce on 1.45 V is read against that centre} -body {
+    set figures [crest {*}[points 0.9 10] 500e6 1.45]
+    list [dict get $figures centre_v] [near [dict get $figures crest_at_sample_mv] 150 0.01] \
+        [near [dict get $figures trip_dc_crest_mv] 337.5 0.01]
+} -result {1.45 1 1}
 
 test crest-half {a crest recorded at one half on the midpoint reads 6.02 dB} -body {
     set figures [crest {*}[points 0.5 0]]
