@@ -46,10 +46,13 @@ sweep: rtl
 # fails.
 sweep-worst-phase: rtl extract
 	mkdir -p build/decks
+	rm -f build/decks/sweep_worst_phase.txt
 	-signoff sim $(CONFIG) sweep --corner slow_cold --at sample_phase=15 \
-		--out build/signoff/sweep_worst_phase > build/decks/sweep_worst_phase.txt 2>&1
-	cat build/decks/sweep_worst_phase.txt
-	grep -q "count_error = " build/decks/sweep_worst_phase.txt
+		--out build/signoff/sweep_worst_phase
+	cat build/signoff/sweep_worst_phase/spec/sweep/*/post.log > build/decks/sweep_worst_phase.txt
+	grep -h "^sample_phase_deg = " build/signoff/sweep_worst_phase/spec/sweep/*/run.log >> build/decks/sweep_worst_phase.txt
+	grep -E "^(tap_|ideal_|above_|against_sign|least_margin|count_error|sample_phase_deg)" build/decks/sweep_worst_phase.txt
+	grep -q "^count_error = " build/decks/sweep_worst_phase.txt
 
 # TESTS
 test: all layout
