@@ -4,7 +4,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sweep_sequencer.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl netlists layout extract layout-png sweep test tcltest signoff cpu margin preamp settling pedestal-edges \
-	crossings offset-corners systematic-offset preamp-edge kickback distribution plots clean
+	crossings offset-corners systematic-offset sweep-worst-phase preamp-edge kickback distribution plots clean
 
 all: rtl netlists
 
@@ -41,6 +41,20 @@ layout-png: layout
 # the core from its GDS, so both are built first.
 sweep: rtl layout
 	signoff sim $(CONFIG) sweep --corner tt
+
+# The sweep at slow_cold with its samples at the worst phase, 15 degrees past
+# a multiple of 30, where the margin is 1.5 mV at the comparator. A count
+# outside its window is recorded, not failed, but a run without a count error
+# fails.
+sweep-worst-phase: rtl extract
+	mkdir -p build/decks
+	rm -f build/decks/sweep_worst_phase.txt
+	-signoff sim $(CONFIG) sweep --corner slow_cold --at sample_phase=15 \
+		--out build/signoff/sweep_worst_phase
+	cat build/signoff/sweep_worst_phase/spec/sweep/*/post.log > build/decks/sweep_worst_phase.txt
+	grep -h "^sample_phase_deg = " build/signoff/sweep_worst_phase/spec/sweep/*/run.log >> build/decks/sweep_worst_phase.txt
+	grep -E "^(tap_|ideal_|above_|against_sign|least_margin|count_error|sample_phase_deg)" build/decks/sweep_worst_phase.txt
+	grep -q "^count_error = " build/decks/sweep_worst_phase.txt
 
 # TESTS
 test: all layout
@@ -88,14 +102,28 @@ offset-corners: extract
 		grep "row offset_sigma" build/decks/offset_sigma.$$corner.txt || exit 1; \
 	done
 
-# Trip point minus held through the string at taps 0, 32 and 63, rail at four times the tap
+# Trip point minus held through the string, rail at four times the tap, two
+# runs at a time. A run that prints no figure fails the target after the table.
+OFFSET_TAPS := 0 8 32 56 63
+OFFSET_CORNERS := tt slow_cold fast_hot
+
 systematic-offset: extract
 	mkdir -p build/decks
-	for tap in 0 32 63; do \
-		tclsh scripts/run_deck.tcl tt benches/offset.sp tap=$$tap > build/decks/offset_tap$$tap.txt || exit 1; \
-		grep -q "offset_mv = " build/decks/offset_tap$$tap.txt || exit 1; \
-		echo "tap $$tap: $$(grep 'offset_mv = ' build/decks/offset_tap$$tap.txt)"; \
-	done
+	rm -f build/decks/offset.*.tap*.txt
+	status=0; \
+	for corner in $(OFFSET_CORNERS); do for tap in $(OFFSET_TAPS); do echo $$corner $$tap; done; done | \
+		xargs -P 2 -n 2 sh -c 'tclsh scripts/run_deck.tcl $$0 benches/offset.sp tap=$$1 > build/decks/offset.$$0.tap$$1.txt' \
+		|| status=1; \
+	printf '%-5s' tap; for corner in $(OFFSET_CORNERS); do printf '%12s' $$corner; done; echo " (offset_mv)"; \
+	for tap in $(OFFSET_TAPS); do \
+		printf '%-5s' $$tap; \
+		for corner in $(OFFSET_CORNERS); do \
+			value=$$(sed -n 's/^.* offset_mv = //p' build/decks/offset.$$corner.tap$$tap.txt 2>/dev/null); \
+			if [ -z "$$value" ]; then value=withheld; status=1; fi; \
+			printf '%12s' $$value; \
+		done; echo; \
+	done; \
+	exit $$status
 
 # Every tap of the string swept on the model, with the parameters of the last
 # sign-off run at tt. The plot shows taps 16 to 48.
