@@ -430,33 +430,51 @@ stack 70.9 84.7 1 3
 stack 99.1 84.7 1 3
 
 # SUPPLIES
-# Straps on TopMetal1, 3 um wide. Sheet resistance 18 mohm/sq typical and
-# 21 mohm/sq at the high corner (the kit's Magic extraction rules,
-# ihp-sg13g2-extract.tech), so from the port: vddq 109 um, 0.65 ohm
-# (0.76 ohm) to the latch's top row. Quiet vss 41 um, 0.24 ohm (0.29 ohm)
-# to the preamp's sinks. Latch vss 85 um, 0.51 ohm (0.59 ohm). The two vss
-# straps meet only in the bar under the port. Note that each tap from a
-# strap down to a block's Metal3 track is one cut per via level, about
-# 20 ohm by the same rules, and the tracks are 0.29 um wide.
-rect metal6 105.5 0 108.5 110
-foreach y {15.3 52.3 74.3 108.9} {
-    stack 107 $y 3 6
-}
-track 15.3 87 107
-track 17.7 87 111.7
-
+# NOTE_STRAPS
+rect metal6 105.5 0 108.5 111.75
+rect metal6 101.5 38.5 105.5 111.75
 rect metal6 110.2 0 113.2 42
-rect metal6 115 0 118 86
+rect metal6 115 0 118 3
+rect metal6 115 3 119.8 91.8
 rect metal6 110.2 0 118 3
-foreach y {17.7 40.7} {
-    stack 111.7 $y 3 6
-}
-stack 116.5 84.7 3 6
-segment metal5 103.62 28.95 111.7 28.95 1.0
+
+# Sample-and-hold vddq
+via_array 100.6 9.1 108.4 15.35 3 5
+via_array 105.82 9.1 108.18 15.35 5 6
+track 15.3 81.745 107
+rect metal3 87.5 13.6 100.6 15.445
+
+# Preamp tails and latch middle row vddq
+via_array 99.45 53.15 118.15 74.4 3 4
+via_array 99.45 52.2 118.15 74.4 4 5
+via_array 101.82 52.5 108.18 74.1 5 6
+rect metal3 75.6 73.7 99.5 74.445
+
+# Latch top row vddq
+rect metal6 75.2 108.45 108.5 111.75
+rect metal5 75.5 108.755 108.5 111.4
+rect metal3 75.5 108.755 108.5 111.4
+via_array 75.55 108.805 83.5 111.35 3 5
+via_array 86.5 108.805 108.4 111.35 3 5
+via_array 75.82 108.9 108.18 111.35 5 6
+
+# Latch vss
+via_array 99.45 78.55 119.75 91.45 3 5
+via_array 115.32 78.82 119.48 91.18 5 6
+rect metal3 70.755 84.44 99.5 86.9
+rect metal5 70.6 84.555 99.5 86.9
+via_array 73.95 84.605 96.05 86.85 3 5
+
+# Quiet vss
+via_array 110.05 9.1 113.15 19.5 3 5
+via_array 110.52 3.7 112.88 19.3 5 6
+rect metal3 81.2 17.555 113.2 19.55
 segment metal5 67.1 4.1 111.7 4.1 1.0
-foreach y {4.1 28.95} {
-    stack 111.7 $y 5 6
-}
+rect metal5 103.6 27.15 113.0 30.75
+via_array 110.52 27.2 112.88 30.7 5 6
+via_array 109.4 40.6 111.85 40.8 3 5
+via_array 110.52 40.3 112.88 41.1 5 6
+rect metal5 109.35 40.2 112.93 41.2
 
 # Lid
 # TopMetal2 on vss over every MIM array, joined to the vss port's bar

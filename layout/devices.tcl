@@ -381,6 +381,20 @@ proc stack {x y from to} {
     }
 }
 
+# A via array over a rectangle, from one metal up to another (3 to 6), each
+# level with metal 0.05 um beyond the cuts. Magic fills the rectangle with as
+# many cuts as the kit's rules allow. TopVia1 needs 0.32 um of TopMetal1
+# around it.
+proc via_array {x1 y1 x2 y2 from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        set upper [expr {$m + 1}]
+        rect metal$m [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+        set margin [expr {$upper == 6 ? 0.32 : 0.05}]
+        rect metal$upper [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+        rect via$m $x1 $y1 $x2 $y2
+    }
+}
+
 # Turns an item a quarter turn anticlockwise about its centre.
 proc turn {item} {
     set cells {}
