@@ -439,16 +439,19 @@ rect metal6 115 3 119.8 91.8
 rect metal6 110.2 0 118 3
 
 # Sample-and-hold vddq
-via_array 100.6 9.1 108.4 15.35 3 5
+via_array 87.6 9.1 108.4 15.35 3 5
 via_array 105.82 9.1 108.18 15.35 5 6
-track 15.3 81.745 107
-rect metal3 87.5 13.6 100.6 15.445
+rect metal3 81.6 13.6 87.6 15.445
 
 # Preamp tails and latch middle row vddq
 via_array 99.45 53.15 118.15 74.4 3 4
 via_array 99.45 52.2 118.15 74.4 4 5
 via_array 101.82 52.5 108.18 74.1 5 6
 rect metal3 75.6 73.7 99.5 74.445
+rect metal5 75.6 73.7 99.5 74.7
+foreach x {78.94 79.96 83.06 84.49 85.51 86.02 86.94 90.04 91.06} {
+    square via4 $x 74.3 0.29
+}
 
 # Latch top row vddq
 rect metal6 75.2 108.45 108.5 111.75
@@ -468,13 +471,18 @@ via_array 73.95 84.605 96.05 86.85 3 5
 # Quiet vss
 via_array 110.05 9.1 113.15 19.5 3 5
 via_array 110.52 3.7 112.88 19.3 5 6
-rect metal3 81.2 17.555 113.2 19.55
-segment metal5 67.1 4.1 111.7 4.1 1.0
+rect metal3 81.2 17.555 87.1 19.55
+via_array 87.1 17.6 110.05 19.5 3 5
+rect metal5 67.1 3.6 110.5 8.4
 rect metal5 103.6 27.15 113.0 30.75
 via_array 110.52 27.2 112.88 30.7 5 6
 via_array 109.4 40.6 111.85 40.8 3 5
-via_array 110.52 40.3 112.88 41.1 5 6
-rect metal5 109.35 40.2 112.93 41.2
+via_array 110.52 37.0 112.88 41.36 5 6
+rect metal5 9.6 39.4 58.5 41.9
+rect metal5 58.5 36.7 112.93 41.9
+foreach x {10 15.69 16.2 22.8 23.31 26.55 33.16 33.67 35.39 35.9 42.51 45.76 46.27 52.88 53.39 96.8} {
+    square via4 $x 40.7 0.29
+}
 
 # Lid
 # TopMetal2 on vss over every MIM array, joined to the vss port's bar
