@@ -430,7 +430,19 @@ stack 70.9 84.7 1 3
 stack 99.1 84.7 1 3
 
 # SUPPLIES
-# NOTE_STRAPS
+# Resistances are typical, from the kit's Magic extraction rules
+# (ihp-sg13g2-extract.tech): 18 mohm/sq on TopMetal1, 88 mohm/sq on Metal3
+# to Metal5, 9 ohm a Via3 or Via4 cut and 2.2 ohm a TopVia1 cut. The
+# high-end corner of the same file adds about 20% on metal and doubles the
+# cuts. Cut counts are taken from the written GDS, and every figure runs
+# from the port to where the block's own track begins.
+
+# Straps
+# vddq is 3 um wide up to y 38.5 and 7 um above, 0.07 ohm to the
+# sample-and-hold tap, 0.27 to the tails, 0.32 to the latch's middle row
+# and 0.41 to its top row. Latch vss is 4.8 um wide, 0.32 ohm to its plate.
+# Quiet vss is 3 um wide, 0.07 ohm to its lower tap and 0.23 to the sink
+# row. The two vss straps meet only in the bar under the port.
 rect metal6 105.5 0 108.5 111.75
 rect metal6 101.5 38.5 105.5 111.75
 rect metal6 110.2 0 113.2 42
@@ -439,11 +451,19 @@ rect metal6 115 3 119.8 91.8
 rect metal6 110.2 0 118 3
 
 # Sample-and-hold vddq
+# 21 TopVia1 and 559 Via3 and Via4 cuts, then three metals to x 87.5,
+# 0.23 ohm (0.30 from the port)
 via_array 87.6 9.1 108.4 15.35 3 5
 via_array 105.82 9.1 108.18 15.35 5 6
 rect metal3 81.6 13.6 87.6 15.445
 
 # Preamp tails and latch middle row vddq
+# One plate on three metals, 175 TopVia1, 1726 Via3 and 1794 Via4 cuts, 0.02 ohm, so
+# 0.29 ohm to the tails and 0.35 to the latch's middle row at its ring. The
+# Metal3 part keeps 0.6 um from the pbias track (M3.f), and the tails reach
+# it through their leads on Metal4. Inside the latch the row's track is
+# 0.75 um wide with 1 um of Metal5 above, about 0.7 ohm more to the tail
+# switch.
 via_array 99.45 53.15 118.15 74.4 3 4
 via_array 99.45 52.2 118.15 74.4 4 5
 via_array 101.82 52.5 108.18 74.1 5 6
@@ -454,6 +474,9 @@ foreach x {78.94 79.96 83.06 84.49 85.51 86.02 86.94 90.04 91.06} {
 }
 
 # Latch top row vddq
+# A TopMetal1 branch over the row, 105 TopVia1 and 315 Via3 and Via4 cuts,
+# 0.16 ohm (0.57 from the port). The Metal4 blocks stop 0.5 um short of
+# the lat riser, and the right one is its mirror.
 rect metal6 75.2 108.45 108.5 111.75
 rect metal5 75.5 108.755 108.5 111.4
 rect metal3 75.5 108.755 108.5 111.4
@@ -462,6 +485,10 @@ via_array 86.5 108.805 108.4 111.35 3 5
 via_array 75.82 108.9 108.18 111.35 5 6
 
 # Latch vss
+# Plate on three metals beside the strap, 70 TopVia1 and 1134 Via3 and Via4
+# cuts, 0.08 ohm (0.40 from the port at the ring). Inside, the track and
+# Metal4 and Metal5 above it are 2.3 um wide, mirrored about x 85, and add
+# 0.18 ohm to the middle.
 via_array 99.45 78.55 119.75 91.45 3 5
 via_array 115.32 78.82 119.48 91.18 5 6
 rect metal3 70.755 84.44 99.5 86.9
@@ -469,13 +496,25 @@ rect metal5 70.6 84.555 99.5 86.9
 via_array 73.95 84.605 96.05 86.85 3 5
 
 # Quiet vss
+# Sample-and-hold: 54 TopVia1 and 136 Via3 and Via4 cuts, 0.17 ohm, and
+# 0.34 ohm on three metals to x 87, so 0.58 from the port.
 via_array 110.05 9.1 113.15 19.5 3 5
 via_array 110.52 3.7 112.88 19.3 5 6
 rect metal3 81.2 17.555 87.1 19.55
 via_array 87.1 17.6 110.05 19.5 3 5
+
+# C2's bottom plate: 0.8 ohm of Metal5 4.8 um wide, 0.86 from the port
 rect metal5 67.1 3.6 110.5 8.4
+
+# Hold capacitor: 12 TopVia1 cuts and 3.6 um of Metal5, 0.55 ohm from the port
 rect metal5 103.6 27.15 113.0 30.75
 via_array 110.52 27.2 112.88 30.7 5 6
+
+# Sink row
+# Metal5 5.2 um wide over the track, 15 TopVia1 cuts, and one Via4 on
+# every vss lead and post. From the port 1.37 ohm to the nearest sink and
+# 2.0 ohm to the farthest. The sheet runs 56 um beside the preamp pair
+# and over the held track, where no other metal is free.
 via_array 109.4 40.6 111.85 40.8 3 5
 via_array 110.52 37.0 112.88 41.36 5 6
 rect metal5 9.6 36.7 112.93 41.9
