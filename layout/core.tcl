@@ -511,13 +511,16 @@ rect metal5 103.6 27.15 113.0 30.75
 via_array 110.52 27.2 112.88 30.7 5 6
 
 # Sink row
-# Metal5 5.2 um wide over the track, 15 TopVia1 cuts, and one Via4 on
-# every vss lead and post. From the port 1.37 ohm to the nearest sink and
-# 2.0 ohm to the farthest. The sheet runs 56 um beside the preamp pair
-# and over the held track, where no other metal is free.
+# Metal5 5.2 um wide over the track, 15 TopVia1 cuts at the strap, and one
+# Via4 on every vss lead and post. TopMetal1 cannot cross the vddq strap,
+# so a TopMetal1 sheet 4.8 um wide from x 99.8 leftwards joins the Metal5
+# through 530 TopVia1 cuts. From the port 0.74 ohm to the nearest sink and
+# 0.86 ohm to the farthest.
 via_array 109.4 40.6 111.85 40.8 3 5
 via_array 110.52 37.0 112.88 41.36 5 6
 rect metal5 9.6 36.7 112.93 41.9
+rect metal6 9.6 37.1 99.8 41.9
+via_array 9.92 37.42 99.48 41.58 5 6
 foreach x {10 15.69 16.2 22.8 23.31 26.55 33.16 33.67 35.39 35.9 42.51 45.76 46.27 52.88 53.39 96.8} {
     square via4 $x 40.7 0.29
 }
