@@ -476,7 +476,7 @@ foreach x {78.94 79.96 83.06 84.49 85.51 86.02 86.94 90.04 91.06} {
 # Latch top row vddq
 # A TopMetal1 branch over the row, 105 TopVia1 and 315 Via3 and Via4 cuts,
 # 0.16 ohm (0.57 from the port). The Metal4 blocks stop 0.5 um short of
-# the lat riser, and the right one is its mirror.
+# the lat riser and its mirror image, and the right one runs on to the strap.
 rect metal6 75.2 108.45 108.5 111.75
 rect metal5 75.5 108.755 108.5 111.4
 rect metal3 75.5 108.755 108.5 111.4
