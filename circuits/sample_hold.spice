@@ -11,12 +11,11 @@ xmp a shb held vddq sg13_lv_pmos w=2u l=0.13u ng=1   ; nearly off below 0.4 V, k
 * DUMMY SWITCH
 * Source and drain on held, driven by the opposite phases, and trimmed on the
 * extracted core, where held couples equally to sh and shb (0.70 fF each).
-* The trim moves about 0.9 mV for each 0.1 um of a finger. Over the corners
-* and held values of the pedestal bench, 4.4 um fingers left -0.6 to
-* +2.4 mV, 4.2 um went to -1.9 mV at tt with 0.2 V held, and 4.3 um leaves
-* -1.7 to +1.7 mV (the extremes at fast_hot with 0.2 V and slow_cold with
-* 0.4 V held).
-xdn held shb held vss sg13_lv_nmos w=8.6u l=0.13u ng=2
+* Held is read 100 ps before lat rises. The trim moves the pedestal by 0.66
+* mV (slow_cold) to 1.06 mV (fast_hot) for each 0.1 um of a finger, so no
+* width holds every corner within 2 mV: 4.3 um fingers read -1.05 to +2.74
+* mV, and 4.2 um -2.11 to +2.08 mV, the least of the largest magnitudes.
+xdn held shb held vss sg13_lv_nmos w=8.4u l=0.13u ng=2
 xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
 
 * HOLD CAPACITOR

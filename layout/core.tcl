@@ -8,7 +8,7 @@ set c1_gate {w 4.2 l 1 nf 1}
 set c2_side 2
 set switch_n {w 4 l 0.13 nf 4}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 4.3 l 0.13 nf 2}
+set dummy_n {w 4.2 l 0.13 nf 2}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set pre_tail {w 8 l 1 nf 1}
