@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB. tests/fast_bounce.test cuts the formula block from the bench and runs it on trip points with a known answer: a crest at 0.9 leading or lagging by 10 degrees (0.915 dB, +55.6 and -55.6 ps), one half on the midpoint (6.02 dB), and an unset, an unparsed or an inverted trip point, each of which withholds the figures.
 - Of the 0.49 dB at fast_hot, about 0.35 dB is already on held after the sample, for a small bounce of 15 mV as well as for 150 mV. With sh held high, so that the S/H tracks throughout, held follows the same bounce within 0.1 dB, and the AC bench puts held 0.10 dB below its DC gain at 500 MHz. The loss therefore comes with the sampling, and neither a faster sh edge, a track of 16 ns instead of 10 ns nor a preamp tail 1.5 times as large reduced it (the larger tail made it 0.40 dB). Its cause is not found, and the row is met with 0.01 dB to spare at fast_hot.
 
+- The pedestal row reads held 100 ps before lat rises, the instant the comparator uses, where it read halfway between sh and lat before. Held keeps moving over that 1.2 to 1.4 ns. The switch's charge is on held within 200 ps, and its residue differs by about 3 mV between the corners (about -2.3 mV at fast_hot with 0.3 V held against +0.9 mV at slow_cold with 0.4 V held, 4.3 um dummy fingers). After that held rises by 1.5 to 2 mV at every corner while the preamp's output common mode recovers by 13 to 21 mV from the equalizer's release, coupled back through the pair's gate-drain capacitance and the neutralization (scratch probes of the pedestal deck on the extracted core). Held further from the selected tap adds up to 3 mV more, because the fully steered pair lifts its tail. Three attempts are recorded (pedestal bench, extracted core): dummy fingers of 4.3 um read -1.05 to +2.74 mV, 4.2 um read -2.11 to +2.08 mV, and a PMOS switch of 4 um with a 2 um PMOS dummy, in a scratch copy of the extracted netlist with 4.2 um fingers, read -1.90 to +2.07 mV. The trim moves slow_cold by 0.66 mV and fast_hot by 1.06 mV for each 0.1 um of a finger, so it cannot bring both ends within 2 mV. The 4.2 um fingers are kept, and the row stays open. The common-mode path through the neutralization belongs with the clocked isolation, whose review decides whether the neutralization stays.
+
 ## Preamplifier and latch
 
 - With 15 kohm loads the preamp pair fell into triode at fast_hot and vcm 0.2 V (Vsd minus Vdsat of -75 mV, gain 2). The bias is PTAT, so the tail runs at 25, 41 and 67 uA at slow_cold, tt and fast_hot, and the output common mode follows it. The loads are now 10.9 kohm, which leaves 40 mV of margin at fast_hot.
@@ -70,6 +72,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A timeline of the extracted latch at tt (lat to latb 0.13 ns, pside at 0.4 V after 0.31 ns, setb falling after 1.27 ns, cmp after 1.96 ns) showed 0.7 ns in the SR latch and buffer, whose nets carry about 30 fF of wiring each. The inverters, NAND gates and buffer are now three times the minimum, the tail and clock inverter three times and the cross-coupled pairs twice as wide. The decision time reads 1.23, 1.86 and 1.01 ns at tt, slow_cold and fast_hot (decision, extracted), and the offset sigma of 30 samples 2.22 mV at tt (offset, extracted), against 2.09 mV before.
 - With the 8 um switch the fast bounce on the extracted core read 0.33, 0.57 and 0.38 dB at tt, slow_cold and fast_hot, and slow_cold missed. With the 16 um switch and the crest taken at the sampler's own instant it reads 0.41, 0.38 and 0.49 dB (attenuator and sample-and-hold above).
 - The benches steer the SR latch by the flat net names of the extraction (xlat_q, xlat_qb), because a .nodeset or .ic on a hierarchical name is refused once the core is extracted. The decks therefore run on the extracted core only, and scripts/run_deck.tcl stops if the extraction is missing.
+
+- The core was redrawn by hand because its accuracy rested on the router-made drawing. About 260 lines of the former script assigned channels, ordered tracks and dropped vias to spines automatically, so no wire's path could be read from it. The router had placed the latch after the preamp's sinks, 82 um from the preamp pair, and the latch's tracks could not lie in mirror image in one channel. Two balance stubs (8 and 16 um on pside and outa) hid about 5 mV of systematic offset: tap 32 read -5.5 mV without them. layout/core.tcl now places every device at explicit coordinates and draws every wire as an explicit path, with the device wrappers in layout/devices.tcl. The latch sits above the preamp pair as two mirror images about the pair's axis, and no stub is left. On the extracted core the systematic offset at tap 32 is -0.18 mV at tt with no stub (offset bench, no mismatch).
+- In the first hand-drawn latch the crossing of pside and nside put nside beside the tail and a shield, 1.1 fF more than pside, and tap 32 read -3.2 mV. Adding 1.14 fF to pside in a copy of the extraction moved it to -0.19 mV, so the offset moves about 2.6 mV per fF of imbalance. pside now takes the outer strips of the inner pair units and nside one lower track, and the two carry 11.81 and 11.94 fF. outa ran beside latb where outb did not (19.0 against 17.8 fF), so both now run between vss shields.
+- Several drawing faults were met on the way to a clean DRC and LVS. Procedures named like Magic's own commands (wire, rotate, drop, port) replaced them silently, and a loop variable overwrote the top cell's name, so the GDS was written for a cell called vss. A via array of TopVia2 under 1.9 um gets no cut in Magic, so the first lid over the MIM arrays floated and coupled node a to held through itself. A missing Via3 left the attenuator's vss reaching the port only through the substrate, which signoff's LVS reported as an open. Mirrored units return their pins in another order, and wrong pin indices left a dummy gate floating.
+- The first hand-drawn supplies were TopMetal1 straps of 0.24 to 0.65 ohm, but each tap down to a block was a single-cut via stack of about 20 ohm, and the latch's own tracks were 0.29 um wide, about 29 ohm from the port to the far end of the latch. Every tap is now a via array, the latch's vss and vddq run on wide Metal3 to Metal5 mirrored about the axis, and the sink row has a TopMetal1 sheet. Every block except the attenuator is under 1 ohm from the port (layout comments). The attenuator's vss keeps about 7.8 ohm on a 0.29 um track between node a and sh, where there is no room, which drops about 0.2 mV at its 30 uA.
+- Node a couples to held by 2.71 fF in the extraction. A trial cell with the two switches alone gave 2.41 fF, so the switches' own coupling with their via pads is about 2.4 fF rather than the 1.8 fF estimated from their straps, and the wiring adds about 0.3 fF.
+- The preamp's edge gain rose from 2.72 to 3.12 with the latch above the pair (preamp_edge, tt, extracted), against 4.15 on the schematic. Each output still carries about 37 fF, most of it to the vss shields along the 72 to 76 um run to the loads and sinks. Removing the outer shields cut it by 12 percent and made outp and outn less even, so they stay.
+- With the pedestal read 100 ps before lat rises, where the comparator uses held, no width of the dummy switch meets the pedestal row at every corner (sample-and-hold above).
 
 ## Sequencer
 
