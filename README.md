@@ -102,8 +102,9 @@ The runs that cover the plan's review are make targets run by hand. They take th
 |---|---|
 | make preamp | preamp gain and pair Vsd minus Vdsat at vcm 0.2 V at fast_hot, tt and slow_cold |
 | make preamp-edge | preamp output differential at the latch edge against held minus vth, at the three corners |
-| make kickback | latch kickback onto held and vth at tt |
-| make systematic-offset | comparator trip point minus held at taps 0, 32 and 63 at tt |
+| make kickback | latch kickback onto held and vth at lat rise and fall, at the three corners |
+| make systematic-offset | comparator trip point minus held at taps 0, 8, 32, 56 and 63 at the three corners |
+| make sweep-worst-phase | whole-circuit sweep at slow_cold with the samples at the worst phase (15 degrees), written to build/decks/sweep_worst_phase.txt |
 | make offset-corners | 30-sample offset sigma at slow_cold and fast_hot |
 | make margin | coarse-sweep margin at the comparator input against the sampling phase |
 | make settling | core at slow_cold with the bench bounce, each sample's error against rail/4 |
