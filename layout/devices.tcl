@@ -225,28 +225,31 @@ proc cap_array {side count connected top bottom {mirror 0}} {
     return $item
 }
 
+# Maps every cell, rectangle and pin of an item through a lambda of its own.
+# Each lambda takes the entry and then the extra arguments.
+proc remap {item cell_map rect_map pin_map args} {
+    foreach {key map} [list cells $cell_map rects $rect_map pins $pin_map] {
+        set mapped {}
+        foreach entry [dict get $item $key] {
+            lappend mapped [apply $map $entry {*}$args]
+        }
+        dict set item $key $mapped
+    }
+    return $item
+}
+
 # Mirrors a centred item about its vertical axis, cells included.
 proc mirror {item} {
-    set cells {}
-    foreach cell [dict get $item cells] {
+    remap $item {cell {
         lassign $cell def x y orient
-        set orient [expr {$orient eq "h" ? 0 : "h"}]
-        lappend cells [list $def [expr {-$x}] $y $orient]
-    }
-    set rects {}
-    foreach shape [dict get $item rects] {
+        list $def [expr {-$x}] $y [expr {$orient eq "h" ? 0 : "h"}]
+    }} {shape {
         lassign $shape layer x1 y1 x2 y2
-        lappend rects [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]
-    }
-    set pins {}
-    foreach pin [dict get $item pins] {
+        list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }} {pin {
         lassign $pin net layer x y
-        lappend pins [list $net $layer [expr {-$x}] $y]
-    }
-    dict set item cells $cells
-    dict set item rects $rects
-    dict set item pins $pins
-    return $item
+        list $net $layer [expr {-$x}] $y
+    }}
 }
 
 proc cap_block {side columns rows top bottom {mirror 0}} {
@@ -282,26 +285,16 @@ proc cap_block {side columns rows top bottom {mirror 0}} {
 
 # Moves a cap item's contents so that its bounding box is centred.
 proc shift {item} {
-    set dx [dict get $item offset]
-    set cells {}
-    foreach cell [dict get $item cells] {
+    remap $item {{cell dx} {
         lassign $cell def x y orient
-        lappend cells [list $def [expr {$x + $dx}] $y $orient]
-    }
-    set rects {}
-    foreach shape [dict get $item rects] {
+        list $def [expr {$x + $dx}] $y $orient
+    }} {{shape dx} {
         lassign $shape layer x1 y1 x2 y2
-        lappend rects [list $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
-    }
-    set pins {}
-    foreach pin [dict get $item pins] {
+        list $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+    }} {{pin dx} {
         lassign $pin net layer x y
-        lappend pins [list $net $layer [expr {$x + $dx}] $y]
-    }
-    dict set item cells $cells
-    dict set item rects $rects
-    dict set item pins $pins
-    return $item
+        list $net $layer [expr {$x + $dx}] $y
+    }} [dict get $item offset]
 }
 
 # PLACEMENT
@@ -397,24 +390,16 @@ proc via_array {x1 y1 x2 y2 from to} {
 
 # Turns an item a quarter turn anticlockwise about its centre.
 proc turn {item} {
-    set cells {}
-    foreach cell [dict get $item cells] {
+    set item [remap $item {cell {
         lassign $cell def x y
-        lappend cells [list $def [expr {-$y}] $x 90]
-    }
-    set rects {}
-    foreach shape [dict get $item rects] {
+        list $def [expr {-$y}] $x 90
+    }} {shape {
         lassign $shape layer x1 y1 x2 y2
-        lappend rects [list $layer [expr {-$y2}] $x1 [expr {-$y1}] $x2]
-    }
-    set pins {}
-    foreach entry [dict get $item pins] {
-        lassign $entry net layer x y
-        lappend pins [list $net $layer [expr {-$y}] $x]
-    }
-    dict set item cells $cells
-    dict set item rects $rects
-    dict set item pins $pins
+        list $layer [expr {-$y2}] $x1 [expr {-$y1}] $x2
+    }} {pin {
+        lassign $pin net layer x y
+        list $net $layer [expr {-$y}] $x
+    }}]
     set width [dict get $item height]
     dict set item height [dict get $item width]
     dict set item width $width
