@@ -98,6 +98,119 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - Every measure is reset and checked before use, held is read 100 ps before its own lat edge, each transient is timed, and pd passes through the kit's sg13g2_or2_1. The noise estimate from .noise is printed by the model bench.
      - The benches themselves. The sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 with the standard cell, as with the ideal gate. On the extracted core with the one-row latch the sweep counts 12, 12, 12, 9, 6, 3, 0 and 0 at tt and slow_cold (count_error 0.21) and 12, 12, 12, 9, 7, 3, 0 and 0 at fast_hot (1.0).
 
+
+The third round read the landed design with every row met: the netlists and benches, the drawing and its extraction, the model, the logic's benches, the flow and the datasheet. It ran short simulations on the extracted core. Its findings, and the runs that now cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with result
+   * - R18
+     - fast_bounce read 0.49 dB at fast_hot, most of the loss arriving after the switch opens through 3.07 fF from node a to held, and 400 MHz read worse than 500 MHz.
+     - serious
+     - held leaves the switch between vss shields and runs beside no clock and not beside node a, so the wiring adds at most 0.3 fF to the switch's own coupling (R37).
+     - Node a couples to held by 2.71 fF in the extraction of the hand-drawn core. A trial cell with the two switches alone gave 2.41 fF, so the wiring adds about 0.3 fF. ``benches/fast_bounce.sp`` runs four cases (350, 400 and 500 MHz on 1.2 V, 500 MHz on 1.45 V) as points of the row. Clean-clone CI run of 5bd8df7, extracted core: 0.43, 0.42, 0.41 and 0.40 dB at tt, 0.37, 0.37, 0.38 and 0.51 dB at slow_cold, 0.44, 0.44, 0.49 and 0.43 dB at fast_hot. The case on 1.45 V misses at slow_cold and is pending.
+   * - R19
+     - As lat rises held jumps 13 to 18 mV and vth 6 to 7 mV, because the latch's tail edge throws a common-mode step onto the preamp's outputs.
+     - serious
+     - Clocked isolation between the preamp's outputs and the latch's inputs (planned, not built yet). The drawing leaves room for its mirror pair of switches beside the latch's inputs.
+     - ``make kickback`` on the hand-drawn core (kick_mv, the largest step of held and vth at either lat edge): 10.1, 7.8 and 12.7 mV at tt, slow_cold and fast_hot. Held steps +10.1, +7.8 and +12.7 mV as lat rises and -6.5, -4.2 and -8.0 mV as it falls, vth +4.6, +3.5 and +6.0 mV and -4.2, -2.7 and -5.3 mV. Not met, the clocked isolation is the next change. ``tests/kickback.test`` runs the bench's measurement on waveforms with known steps.
+   * - R20
+     - With a DC rail held at the latch edge sits 0.9 to 1.9 mV above rail/4, and no row saw it.
+     - serious
+     - The pedestal bench prints held_error_mv, held 100 ps before lat against the attenuator's own DC output, at held 0.2, 0.3 and 0.4 V. A row at 1.0 mV comes with the clocked isolation.
+     - ``held_error_mv`` from the pedestal bench (clean-clone CI run of 5bd8df7, extracted core), at held 0.2, 0.3 and 0.4 V: -0.10, +0.28 and +2.05 mV at tt, +0.97, +1.41 and +2.96 mV at slow_cold, +0.47, -1.34 and +0.34 mV at fast_hot. Over the planned 1.0 mV at four of nine points.
+   * - R21
+     - The pedestal row read held halfway between sh and lat, where held still moves by about 1 mV/ns.
+     - serious
+     - The row reads held 100 ps before lat, the offset bench's instant, and the bench prints the drift from the sample to that instant.
+     - Pedestal row, read 100 ps before lat rises (clean-clone CI run of 5bd8df7, extracted core): 0.93, 0.55 and 1.22 mV at tt, 0.07, 0.50 and 2.05 mV at slow_cold, 0.37, 2.16 and 0.47 mV at fast_hot, with held drifting 1.5 to 6.6 mV from 100 ps after the sample to that instant. The row is open and pending after three recorded attempts (design notes): no dummy width holds slow_cold and fast_hot within 2 mV together. ``make crossings`` was not rerun on the hand-drawn core.
+   * - R22
+     - The sweep row sat at its limit because two samples lay within 1 mV of tap 32, and the bench assumed a sampling instant 47 to 93 ps off the measured one.
+     - serious
+     - The sweep bench takes the phase from the measured sh instant and prints held minus vth at every decision and the least margin. ``make sweep-worst-phase`` runs slow_cold at 15 degrees.
+     - Sweep bench (clean-clone CI run of 5bd8df7, extracted core): phase 1.50 degrees from the measured sh instant, count_error 0.21, 1.0 and 1.0 at tt, slow_cold and fast_hot, least margin 0.53, 0.78 and 0.60 mV at tap 32, and no decision against the sign of held minus vth. ``make sweep-worst-phase`` at slow_cold and 15 degrees: count_error 0.79, least margin 0.26 mV at tap 24, and one decision against its sign there. ``tests/sweep_report.test`` covers the margin report.
+   * - R23
+     - The latch was two copied halves with balance stubs of 8 and 16 um that hid about 5 mV of systematic offset.
+     - serious
+     - The latch is drawn as mirror images about the preamp pair's axis, with no stub.
+     - ``make systematic-offset`` on the hand-drawn core with no stub, offset_mv at taps 0, 8, 32, 56 and 63: -0.62, -0.47, -0.33, -0.25 and -0.49 mV at tt, -0.59, -0.83, -0.38, -0.43 and -0.58 mV at slow_cold, -0.33, -0.22, -0.23, -0.27 and -0.05 mV at fast_hot. Within 0.5 mV at 11 of 15 points (the staircase steps 0.5 mV). The decision bench's trip_offset_mv is -0.21 and -0.18 mV at tt, -0.56 and -0.24 mV at slow_cold and +0.04 and -0.00 mV at fast_hot, at vcm 0.2 and 0.4 V (clean-clone CI run of 5bd8df7).
+   * - R24
+     - The preamp's outputs ran 82 um to the latch (54 fF each), which cut the edge gain from 4.15 to 2.68.
+     - serious
+     - The latch sits directly above the preamp pair.
+     - The latch's pair gates lie about 6.5 um from the preamp pair's drains. outp and outn carry 37 fF each, most of it to the vss shields along the run to the loads and sinks. Edge gain 3.12 at tt (``benches/preamp_edge.sp``, extracted, before the supply straps were widened). Decision time 0.94, 1.39 and 0.80 ns at tt, slow_cold and fast_hot (clean-clone CI run of 5bd8df7).
+   * - R25
+     - vddq was one 0.29 um track of about 54 ohm, and the latch's vss shared Chold's return.
+     - serious
+     - Straps of 3 um or more on Metal5 or TopMetal1, a quiet vss joined to the latch's vss at one point at the port, and a ring around the latch.
+     - ``layout/core.tcl`` gives each strap's and drop's resistance from the kit's extraction rules. Every tap is a via array, and every block but the attenuator is under 1 ohm from the port (0.29 to 0.86 ohm). The attenuator's vss keeps about 7.8 ohm on a 0.29 um track between node a and sh, about 0.2 mV at its 30 uA. The quiet vss and the latch's vss meet only in the bar under the port, and the latch has its own tap ring.
+   * - R26
+     - About 260 lines of the layout script were a general channel router.
+     - serious
+     - Every device at explicit coordinates and every wire an explicit path. The device wrappers moved to ``layout/devices.tcl``.
+     - ``layout/core.tcl`` (568 lines) and ``layout/devices.tcl`` (461 lines): every device at explicit coordinates, every wire an explicit path, no router and no stub. DRC clean and LVS matched in ``signoff run signoff/core.toml``, and the planted layout fault still fails LVS.
+   * - R27
+     - Ports were labelled inside the channels, and nothing covered the MIM top plates.
+     - minor
+     - Each port on its own track at the block edge, the clocks on the side away from held and vth, and a TopMetal2 vss lid over the MIM arrays.
+     - Every port is labelled on its own track at the block edge, sh and shb leave at the bottom and lat at the top, vth at the right between vss lines, and a TopMetal2 lid on vss covers the MIM arrays (``layout/core.tcl``, doc/core_layout.png).
+   * - R28
+     - The model read held at two instants, 1.43 mV apart, so it tripped 2.57 mV (on the rail) away from the transistors.
+     - serious
+     - The model's pedestal and offset are both read 100 ps before lat, the offset at taps 8, 32 and 56, and the model bench prints trip_error against the ideal tap.
+     - Model bench (clean-clone CI run of 5bd8df7, extracted core): the model's 50 percent point lies 0.28, 0.70 and 0.16 mV from the transistors' on the rail at tt, slow_cold and fast_hot, with the pedestal and offset both read at the latch edge at taps 8, 32 and 56 (offset -0.37, -0.73 and -0.17 mV). ``tests/model.test`` covers the new figures. trip_error is under R34.
+   * - R29
+     - The model's agreement row is static, and its testbenches sample 16.5 degrees off the decks' bounce phase.
+     - serious
+     - Planned with the integrator's views: the clock of the model's testbenches as in the decks, and a dynamic agreement row of one count at taps 24, 32 and 40.
+     - Not built yet.
+   * - R30
+     - The noise estimate refers the latch's noise through an edge gain of 2.34 where 4.15 was measured, and never states the noise on the rail.
+     - serious
+     - Planned with the integrator's views: the measured edge gain, a seeded transient bound on the latch term, and the noise on the rail.
+     - Not built yet.
+   * - R31
+     - The flow's constraints gave cmp 0 to 4 ns after the edge where it changes 12.3 to 13.5 ns after it, and rst_n has no synchronizer.
+     - serious
+     - Planned with the integrator's views: constraints from the analog timing, a reset synchronizer and a hold uncertainty of 0.15 ns.
+     - Not built yet.
+   * - R32
+     - The datasheet lacks the integration facts (supplies and levels, reference currents, area, timing waveform, start sequence, statistics, limits of use).
+     - serious
+     - Planned with the integrator's views.
+     - Not built yet.
+   * - R33
+     - An unselected tile with node a clamped to vss leaks 100 to 500 nA from held at fast_hot.
+     - serious
+     - Planned for the multiplexer: unselected attenuators keep running, and a switched capacitor holds their node a still.
+     - Not built yet.
+   * - R34
+     - trip_error allows 1.56 mV at the comparator while the single-term targets sum to 2.5 mV.
+     - serious
+     - trip_error binds the sum. The single-term figures keep the budget table's values as diagnoses.
+     - Project row trip_error (model bench, worst of taps 8, 32 and 56): 3.52, 4.59 and 9.45 mV at tt, slow_cold and fast_hot (clean-clone CI run of 5bd8df7). fast_hot misses at tap 8 and is pending, for the same cause as the pedestal row.
+   * - R35
+     - A sampling delay line would register the previous decision and move the tap in hold.
+     - serious
+     - Planned for the delay line's own review.
+     - Not built yet.
+   * - R36
+     - Limiting the latch's reset swing still leaves about 7 mV on held, and a cascode does not fit the preamp's headroom.
+     - serious
+     - Clocked isolation (planned, R19).
+     - Not built yet.
+   * - R37
+     - The 16 um NMOS and 2 um PMOS switch couple node a to held by about 1.8 fF through their own straps, so 1.5 fF cannot be met by drawing.
+     - serious
+     - The wiring adds 0.3 fF or less, about 2.1 fF in all.
+     - 2.71 fF of a to held in the extraction, of which about 2.4 fF is the switches' own (R18).
+
 The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neutralization) was read before it was built by a reviewer who had only the specification, the plan and the change. Its findings:
 
 .. list-table::

@@ -35,34 +35,37 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on a clean clone of commit d04841b (`signoff run` of signoff/core.toml and signoff/sampler.toml, 23 minutes on 8 cores). Both end in SIGNOFF PASS. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
+The figures come from the whole run of `.ci/run` on a clean clone of commit 5bd8df7 (`signoff run` of signoff/core.toml and signoff/sampler.toml on 8 cores, while other runs shared the machine). signoff/core.toml ends in SIGNOFF PASS and signoff/sampler.toml in SIGNOFF OPEN, with every open item on signoff/pending. The commits after it change the pending list, the documents, a test, the dummy-phase fault patch and the layout script's transform procedures, whose extraction is identical. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its hand-drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.207 | 0.309 | 0.203 | met (extracted core) |
-| pedestal, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.49 / 0.10 / 0.99 | 0.05 / 0.59 / 1.38 | 0.76 / 0.64 / 0.19 | met (extracted core) |
-| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 1.10 / 1.09 | 1.64 / 1.63 | 0.91 / 0.90 | met (extracted core) |
-| offset_sigma, 30 samples | at most 3 mV | 2.02 | 1.76 | 2.17 | met (extracted core); slow_cold and fast_hot from make offset-corners, outside CI |
-| wake_time | at most 500 ns | 72.3 | 73.2 | 72.2 | met (extracted core) |
-| bias_startup | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
-| active_current | at most 300 uA | 145.9 | | | met (extracted core) |
-| model_agreement | at most 8 mV | 2.57 | 2.94 | 2.42 | met (model against the extracted core) |
+| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.229 | 0.291 | 0.216 | met (extracted core) |
+| pedestal 100 ps before lat, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.93 / 0.55 / 1.22 | 0.07 / 0.50 / 2.05 | 0.37 / 2.16 / 0.47 | missed at slow_cold and fast_hot (extracted core), pending |
+| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.39 / 1.39 | 0.80 / 0.78 | met (extracted core) |
+| offset_sigma, 30 samples | at most 3 mV | 1.82 | | | met (extracted core), tt in CI |
+| wake_time | at most 500 ns | 72.2 | 72.9 | 12.1 | met (extracted core) |
+| bias_startup, worst of ramps of 10 ns, 1 us and 1 ms | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
+| active_current | at most 300 uA | 144.0 | | | met (extracted core) |
+| model_agreement | at most 8 mV | 0.28 | 0.70 | 0.16 | met (model against the extracted core) |
 | model_gain (project row) | 0.2475 to 0.2525 | 0.2500 | 0.2500 | 0.2500 | met (block run of the extracted core) |
-| sweep_typical | at most 1 count | 1.0 | | | met (extracted core), at the limit |
-| sweep_corners | at most 1 count | 1.0 | 1.0 | 0.21 | met (extracted core), at the limit at tt and slow_cold |
-| fast_bounce (project row) | at most 0.5 dB | 0.41 | 0.38 | 0.49 | met (extracted core), 0.01 dB to spare at fast_hot |
+| trip_error, worst of taps 8, 32 and 56 (project row) | at most 6.25 mV | 3.52 | 4.59 | 9.45 | missed at fast_hot (extracted core), pending |
+| sweep_typical | at most 1 count | 0.21 | | | met (extracted core) |
+| sweep_corners | at most 1 count | 0.21 | 1.0 | 1.0 | met (extracted core), at the limit at slow_cold and fast_hot |
+| fast_bounce, worst of four cases (project row) | at most 0.5 dB | 0.43 | 0.51 | 0.49 | missed at slow_cold on 1.45 V (extracted core), pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0, 13.05 ns, 0.076 ns | | | met (stock flow, worse of its slow and fast corners) |
-| input_impedance (stretch) | at least 1 kohm | 1245 | 1206 | 1290 | met (extracted core) |
-| powerdown_current (stretch) | at most 50 nA | 12.7 | | | met (extracted core) |
+| input_impedance (stretch) | at least 1 kohm | 1379 | 1331 | 1434 | met (extracted core) |
+| powerdown_current (stretch) | at most 50 nA | 12.6 | | | met (extracted core) |
 
-The sweep counts 12, 12, 12, 9, 7, 3, 0 and 0 for taps 0 to 56 at tt and slow_cold, and 12, 12, 12, 9, 6, 3, 0 and 0 at fast_hot, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. At tap 32 two of the twelve samples fall within 1 mV of the tap at node a (the bench's sampling phase is 1.5 degrees from the bounce's zero crossing), so each of them may count either way: 5, 6 and 7 all meet the row. The comparator's trip point lies -0.78, -0.51 and -0.37 mV from held at taps 0, 32 and 63 (make systematic-offset, tt, run by hand on the same design).
+The pedestal row reads held 100 ps before lat rises, where the comparator uses it. Held keeps moving after the sample by 1.5 to 6.6 mV, and the switch's charge residue differs by about 3 mV between slow_cold and fast_hot, so no width of the dummy switch meets the row at both (design notes). The same spread of the front end's static error puts trip_error over its limit at fast_hot. At fast_hot the wake bench finds the first cycle after release already right, so it reads 12.1 ns where tt and slow_cold need three more cycles. That was not investigated further.
 
-Five planted fault entries are judged, and each is caught. The dummy driven by the wrong phase fails the pedestal row, the sequencer that counts the decision at the tap change fails the logic bench, and the attenuator leg one unit short fails both the flatness row (2.5 to 5.0 dB over the corners) and the model_gain row, where the gain moves to 1/3 (signoff/sampler.toml). The layout's dummy gate on the wrong phase fails LVS (signoff/core.toml).
+The sweep samples at 1.5 degrees from the bounce's zero crossing, taken from the measured sh instant. It counts 12, 12, 12, 9, 6, 3, 0 and 0 for taps 0 to 56 at tt, with tap 32 at 7 at slow_cold and 5 at fast_hot, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. Two of the twelve samples at tap 32 lie within 1 mV of the tap at node a. The least margin of held over vth at the latch edge is 0.53, 0.78 and 0.60 mV at tt, slow_cold and fast_hot, and every decision follows the sign of that margin. `make sweep-worst-phase` at slow_cold with the samples at 15 degrees counts within 0.79 of the ideal, with a least margin of 0.26 mV at tap 24, where one decision went against its sign.
 
-The drawn core is 32,445 um2 with 921 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it. It is empty: every row of the specification and every project row is met.
+The comparator's trip point through the string lies -0.05 to -0.83 mV from held at taps 0, 8, 32, 56 and 63 over the three corners (make systematic-offset on the hand-drawn core, run by hand), within 0.5 mV at 11 of the 15 points, with no stub in the drawing. The latch's kick on held and vth is still 7.8 to 12.7 mV (make kickback). Cutting it is the next change.
 
-`signoff run --release` was run on signoff/core.toml on the same clean clone and ends in SIGNOFF PASS. On signoff/sampler.toml it was run on a clean clone of commit b396c2f, which carries the same circuits, after `.ci/run` there: 17 of 17 rows and 4 of 4 faults, SIGNOFF PASS.
+The planted faults of signoff/sampler.toml are judged at every corner. The sequencer that counts the decision at the tap change fails the logic bench, and the attenuator leg one unit short fails the flatness row and the model_gain row, where the gain moves to 1/3. The dummy driven by the wrong phase cannot be judged while the pedestal row is open without it, and it is listed on signoff/pending. The layout's dummy gate on the wrong phase fails LVS (signoff/core.toml).
+
+The drawn core is 17,451 um2 with 767 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
 
 ## Tools
 

@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB. tests/fast_bounce.test cuts the formula block from the bench and runs it on trip points with a known answer: a crest at 0.9 leading or lagging by 10 degrees (0.915 dB, +55.6 and -55.6 ps), one half on the midpoint (6.02 dB), and an unset, an unparsed or an inverted trip point, each of which withholds the figures.
 - Of the 0.49 dB at fast_hot, about 0.35 dB is already on held after the sample, for a small bounce of 15 mV as well as for 150 mV. With sh held high, so that the S/H tracks throughout, held follows the same bounce within 0.1 dB, and the AC bench puts held 0.10 dB below its DC gain at 500 MHz. The loss therefore comes with the sampling, and neither a faster sh edge, a track of 16 ns instead of 10 ns nor a preamp tail 1.5 times as large reduced it (the larger tail made it 0.40 dB). Its cause is not found, and the row is met with 0.01 dB to spare at fast_hot.
 
-- The pedestal row reads held 100 ps before lat rises, the instant the comparator uses, where it read halfway between sh and lat before. Held keeps moving over that 1.2 to 1.4 ns. The switch's charge is on held within 200 ps, and its residue differs by about 3 mV between the corners (about -2.3 mV at fast_hot with 0.3 V held against +0.9 mV at slow_cold with 0.4 V held, 4.3 um dummy fingers). After that held rises by 1.5 to 2 mV at every corner while the preamp's output common mode recovers by 13 to 21 mV from the equalizer's release, coupled back through the pair's gate-drain capacitance and the neutralization (scratch probes of the pedestal deck on the extracted core). Held further from the selected tap adds up to 3 mV more, because the fully steered pair lifts its tail. Three attempts are recorded (pedestal bench, extracted core): dummy fingers of 4.3 um read -1.05 to +2.74 mV, 4.2 um read -2.11 to +2.08 mV, and a PMOS switch of 4 um with a 2 um PMOS dummy, in a scratch copy of the extracted netlist with 4.2 um fingers, read -1.90 to +2.07 mV. The trim moves slow_cold by 0.66 mV and fast_hot by 1.06 mV for each 0.1 um of a finger, so it cannot bring both ends within 2 mV. The 4.2 um fingers are kept, and the row stays open. The common-mode path through the neutralization belongs with the clocked isolation, whose review decides whether the neutralization stays.
+- The pedestal row reads held 100 ps before lat rises, the instant the comparator uses, where it read halfway between sh and lat before. Held keeps moving over that 1.2 to 1.4 ns. The switch's charge is on held within 200 ps, and its residue differs by about 3 mV between the corners (about -2.3 mV at fast_hot with 0.3 V held against +0.9 mV at slow_cold with 0.4 V held, 4.3 um dummy fingers). After that held rises by 1.5 to 2 mV at every corner while the preamp's output common mode recovers by 13 to 21 mV from the equalizer's release, coupled back through the pair's gate-drain capacitance and the neutralization (scratch probes of the pedestal deck on the extracted core). Held further from the selected tap adds up to 3 mV more, because the fully steered pair lifts its tail. Three attempts are recorded (pedestal bench, extracted core): dummy fingers of 4.3 um read -1.05 to +2.74 mV, 4.2 um read -2.11 to +2.08 mV, and a PMOS switch of 4 um with a 2 um PMOS dummy, in a scratch copy of the extracted netlist with 4.2 um fingers, read -1.90 to +2.07 mV. With the supplies strapped afterwards the 4.2 um fingers read -2.16 to +2.05 mV (clean-clone CI run). The trim moves slow_cold by 0.66 mV and fast_hot by 1.06 mV for each 0.1 um of a finger, so it cannot bring both ends within 2 mV. The 4.2 um fingers are kept, and the row stays open. The common-mode path through the neutralization belongs with the clocked isolation, whose review decides whether the neutralization stays.
 
 ## Preamplifier and latch
 
