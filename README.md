@@ -121,24 +121,24 @@ The runs that cover the plan's review are make targets run by hand. They take th
 
 ## CPU time
 
-ngspice CPU time of each bench of signoff/sampler.toml in the last whole run of `.ci/run` on a clean clone with 8 cores, one thread a run, from `make cpu`. The whole of `.ci/run`, both configurations, the planted faults and the Tcl tests included, took 23 minutes there (commit d04841b). signoff/core.toml adds under a minute.
+ngspice CPU time of each bench of signoff/sampler.toml in the whole run of `.ci/run` on a clean clone of commit 5bd8df7 with 8 cores, one thread a run, from `make cpu`. Other runs shared the machine during that run (the systematic offset, the worst-phase sweep and a second model bench at first), so the times are longer than on an idle machine. There the rows of signoff/sampler.toml took 37 minutes of wall time and its planted faults 19 minutes more, so `.ci/run` now takes about an hour, against 23 minutes for the run of d04841b. The offset bench's 20 ps step doubled its time, the fast bounce runs four cases, and the model bench runs again in the attenuator-leg fault. signoff/core.toml adds under a minute.
 
 | Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
 |---|---|---|---|---|
-| attenuator_ac | 3 | 3 | 1.3 | slow_cold |
-| current | 1 | 133 | 133.0 | tt |
-| decision | 6 | 708 | 138.2 | tt_vcm_0.2 |
-| fast_bounce | 3 | 635 | 251.3 | tt |
+| attenuator_ac | 3 | 6 | 3.1 | tt |
+| current | 1 | 226 | 226.0 | tt |
+| decision | 6 | 937 | 181.2 | fast_hot_vcm_0.2 |
+| fast_bounce | 12 | 2419 | 334.9 | tt_bounce_case_1 |
 | flow | 1 | command bench, not timed here | | |
 | logic | 1 | command bench, not timed here | | |
 | model | 3 | command bench, not timed here | | |
-| offset | 30 | 2448 | 124.7 | tt_sample_30 |
-| pedestal | 9 | 801 | 94.6 | fast_hot_vheld_0.4 |
-| startup | 3 | 0 | 0.1 | slow_cold |
-| sweep | 3 | 1745 | 596.1 | fast_hot |
-| wake | 3 | 355 | 132.8 | fast_hot |
+| offset | 30 | 6565 | 354.9 | tt_sample_28 |
+| pedestal | 9 | 1318 | 157.8 | tt_vheld_0.4 |
+| startup | 3 | 2 | 0.7 | tt |
+| sweep | 3 | 2422 | 810.1 | slow_cold |
+| wake | 3 | 375 | 135.1 | fast_hot |
 
-The model bench runs eleven ngspice decks of its own at each corner, about 13 minutes of CPU and 5 minutes of wall time a corner. The flow bench takes about 2 minutes on 8 cores, and the logic bench a few seconds.
+The model bench runs eleven ngspice decks of its own at each corner, about 15 minutes of CPU a corner. The flow bench takes about 2 minutes on 8 cores, and the logic bench a few seconds.
 
 ## Documents
 
