@@ -178,6 +178,20 @@ proc top_exit {item x y} {
     return $item
 }
 
+# The top plates leave through the island at y, the bottom plate at the
+# sheet's left end. The item is then centred, and mirrored if asked.
+proc cap_pins {item island y sheet_left top bottom mirror} {
+    set item [top_exit $item $island $y]
+    dict lappend item pins [list $top m5 $island [expr {$y - 0.95}]]
+    dict lappend item pins [list $bottom m5 [expr {$sheet_left + 0.5}] 0]
+    dict set item offset [expr {-($sheet_left + $island + 0.5) / 2.0}]
+    set item [shift $item]
+    if {$mirror} {
+        set item [mirror $item]
+    }
+    return $item
+}
+
 # Units next to the island are connected, and the spares further out have
 # both plates on the bottom net. Mirrored, the island is on the left.
 proc cap_array {side count connected top bottom {mirror 0}} {
@@ -214,15 +228,7 @@ proc cap_array {side count connected top bottom {mirror 0}} {
         set last [expr {$left + ($spares - 1) * $pitch}]
         dict lappend item rects [list metal6 [expr {$left - $plate}] [expr {-$strap_high}] [expr {$last + $plate}] [expr {-$strap_low}]]
     }
-    set item [top_exit $item $island $strap_mid]
-    dict lappend item pins [list $top m5 $island [expr {$strap_mid - 0.95}]]
-    dict lappend item pins [list $bottom m5 [expr {$sheet_left + 0.5}] 0]
-    dict set item offset [expr {-($sheet_left + $island + 0.5) / 2.0}]
-    set item [shift $item]
-    if {$mirror} {
-        set item [mirror $item]
-    }
-    return $item
+    return [cap_pins $item $island $strap_mid $sheet_left $top $bottom $mirror]
 }
 
 # Maps every cell, rectangle and pin of an item through a lambda of its own.
@@ -272,15 +278,7 @@ proc cap_block {side columns rows top bottom {mirror 0}} {
     }
     dict lappend item rects [list metal6 [expr {$left - $plate}] [expr {$low - $plate}] [expr {-$left + $plate}] [expr {-$low + $plate}]]
     dict lappend item rects [list metal6 [expr {$left - $plate}] -0.82 [expr {$island + 0.82}] 0.82]
-    set item [top_exit $item $island 0]
-    dict lappend item pins [list $top m5 $island -0.95]
-    dict lappend item pins [list $bottom m5 [expr {$sheet_left + 0.5}] 0]
-    dict set item offset [expr {-($sheet_left + $island + 0.5) / 2.0}]
-    set item [shift $item]
-    if {$mirror} {
-        set item [mirror $item]
-    }
-    return $item
+    return [cap_pins $item $island 0 $sheet_left $top $bottom $mirror]
 }
 
 # Moves a cap item's contents so that its bounding box is centred.
