@@ -93,6 +93,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Icarus 13 cannot pass a string parameter on to an instance, so the logic bench hands the model's parameter file over as a macro.
 - Under signoff, OMP_NUM_THREADS is 1, and OpenROAD's busy-waiting threads slowed global placement from under a second to 52 s on a loaded machine. scripts/flow.tcl sets OMP_WAIT_POLICY to PASSIVE and takes the thread count from the cores.
 
+- Once the model took its pedestal and offset from threshold runs at taps 8, 32 and 56, the planted attenuator-leg fault was no longer caught on the model_gain row. With a third of the rail on held no trip point lay in the runs' window, the bench exited with 1, and signoff read no gain at all (clean-clone CI run of 5bd8df7). The bench now prints the attenuator's gain as soon as its run is read, and a later failure withholds only the figures still due, whose rows then fail for want of a figure.
+
 ## Benches
 
 - The sweep's operating point failed at slow_cold and fell back to a transient one at tt. XSPICE bridges read 0 until the sequencer's first event, so the operating point had pd low and no tap selected, with vth floating on the preamp input. A power-on pulse in the bench now holds pd high through the operating point, as reset does on chip, and the operating point converges by gmin stepping.
