@@ -23,9 +23,11 @@ xr2 a vss vss rppd w=1u l=38.5u b=0
 * array has five more as spares, so the units move the trim in steps of
 * 6.3 fF, about 0.2 dB at 500 MHz, and the gate's width moves it finely.
 * On the extracted hand-drawn core the worst case is slow_cold with the rail
-* at 1.6 V, where the switch is slowest. Eleven units with a 4.2 um gate read
-* 0.21, 0.31 and 0.20 dB at tt, slow_cold and fast_hot; a 3.9 um gate left
-* 0.36 dB at slow_cold, and 4.4 um or twelve units 0.43 to 0.49 dB there.
+* at 1.6 V, where the switch is slowest. Eleven units with a 4.3 um gate read
+* 0.13, 0.38 and 0.12 dB at tt, slow_cold and fast_hot. A wider gate lifts the
+* fast bounce's crest at slow_cold and 1.45 V, and costs flatness there: a
+* 3.9 um gate left 0.36 dB, 4.2 um 0.32 dB, and 4.4 um or twelve units 0.43
+* to 0.49 dB.
 * The top plates sit on node a and the bottom plates on the rail, which keeps
 * the bottom plate's capacitance to the substrate off a.
 xc1_1 a rail cap_cmim w=2u l=2u
@@ -39,7 +41,7 @@ xc1_8 a rail cap_cmim w=2u l=2u
 xc1_9 a rail cap_cmim w=2u l=2u
 xc1_10 a rail cap_cmim w=2u l=2u
 xc1_11 a rail cap_cmim w=2u l=2u
-xc1_gate rail a rail rail sg13_lv_pmos w=4.2u l=1u  ; about 51 fF in inversion, scaled from 44 fF at 3.6 um
+xc1_gate rail a rail rail sg13_lv_pmos w=4.3u l=1u  ; about 53 fF in inversion, scaled from 44 fF at 3.6 um
 xc2 a vss cap_cmim w=2u l=2u  ; one unit, keeps the track decay short
 
 .ends attenuator

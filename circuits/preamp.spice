@@ -33,11 +33,14 @@ xsink2 outp nbias vss vss sg13_lv_nmos w=16u l=4u ng=2
 * NEUTRALIZATION
 * Once the equalizer opens, the outputs swing by the gain times held minus
 * vth, and the pair's gate-drain capacitance carries that back onto held.
-* Each input couples to the opposite output through about the same
-* capacitance, so the two cancel. Without them a 100 mV overdrive moved held
-* by 4 to 5.6 mV before the latch edge.
-xneutp inp outp cap_cmim w=2.45u l=2.45u  ; 9.4 fF, near the pair's gate-drain capacitance
-xneutn inn outn cap_cmim w=2.45u l=2.45u
+* Each input couples to the opposite output, which cancels most of it.
+* Without them a 100 mV overdrive moved held by 4 to 5.6 mV before the latch
+* edge. They are kept below the gate-drain capacitance because with held
+* 100 mV from vth the outputs' common mode rises, and both paths carry that
+* to held. With 2.1 um units and the dummy switch re-trimmed, the pedestal
+* spans 3.0 mV over the corners and held values, against 4.2 mV with 2.45 um.
+xneutp inp outp cap_cmim w=2.1u l=2.1u  ; about 7 fF
+xneutn inn outn cap_cmim w=2.1u l=2.1u
 
 * EQUALIZER
 * Shorts the outputs while the S/H tracks and opens with the sample, so the

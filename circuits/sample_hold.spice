@@ -10,12 +10,12 @@ xmp a shb held vddq sg13_lv_pmos w=2u l=0.13u ng=1   ; nearly off below 0.4 V, k
 
 * DUMMY SWITCH
 * Source and drain on held, driven by the opposite phases, and trimmed on the
-* extracted core, where held couples equally to sh and shb (0.70 fF each).
-* Held is read 100 ps before lat rises. The trim moves the pedestal by 0.66
-* mV (slow_cold) to 1.06 mV (fast_hot) for each 0.1 um of a finger, so no
-* width holds every corner within 2 mV: 4.3 um fingers read -1.05 to +2.74
-* mV, and 4.2 um -2.11 to +2.08 mV, the least of the largest magnitudes.
-xdn held shb held vss sg13_lv_nmos w=8.4u l=0.13u ng=2
+* extracted core with held read 100 ps before lat rises. The trim moves the
+* pedestal by 0.66 mV (slow_cold) to 1.06 mV (fast_hot) for each 0.1 um of a
+* finger. The switch's residue differs by about 2.6 mV between those corners,
+* so the neutralization in the preamp is sized with it (see there). With
+* 4.28 um fingers the pedestal is 1.85 mV or less at every corner.
+xdn held shb held vss sg13_lv_nmos w=8.56u l=0.13u ng=2
 xdp held sh held vddq sg13_lv_pmos w=1u l=0.13u ng=1
 
 * HOLD CAPACITOR

@@ -4,11 +4,11 @@ set att_resistor {w 1 l 38.5}
 set c1_side 2
 set c1_units 16
 set c1_connected 11               ;# the attenuator lists exactly these, trimmed on the extraction
-set c1_gate {w 4.2 l 1 nf 1}
+set c1_gate {w 4.3 l 1 nf 1}
 set c2_side 2
 set switch_n {w 4 l 0.13 nf 4}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 4.2 l 0.13 nf 2}
+set dummy_n {w 4.28 l 0.13 nf 2}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set pre_tail {w 8 l 1 nf 1}
@@ -16,7 +16,7 @@ set pre_pair {w 6 l 0.35 nf 2}    ;# one unit, two units per side
 set pre_sink {w 8 l 4 nf 1}       ;# one unit, two units per device
 set pre_equalizer {w 1 l 0.13 nf 1}  ;# one half
 set load_resistor {w 2 l 85}      ;# two in series per load
-set neutral_side 2.45
+set neutral_side 2.1
 set lat_pair {w 4 l 0.3 nf 1}     ;# one unit, two units per side
 set lat_clock_p {w 6 l 0.13 nf 2}
 set lat_clock_n {w 3 l 0.13 nf 2}
@@ -111,7 +111,7 @@ proc front_end {x0 y0} {
     device xsh_xmn [mos sg13_lv_nmos $switch_n a held sh vss s short] 72 23.5 {
         a 18.3 all sh 17.1 all vss 17.7 0 held 28.0 all
     }
-    device xsh_xdn [mos sg13_lv_nmos $dummy_n held held shb vss s] 76.27 23.5 {
+    device xsh_xdn [mos sg13_lv_nmos $dummy_n held held shb vss s] 76.32 23.5 {
         shb 16.5 all vss 17.7 0 held 28.0 all
     }
     device xsh_xmp [mos sg13_lv_pmos $switch_p a held shb vddq s short] 80.98 23.5 {

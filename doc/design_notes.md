@@ -40,7 +40,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The fast bounce bench put the crest on the sh midpoint. The sampler's own sampling instant leads that midpoint by 18 to 53 ps: the switch opens before sh is halfway down, and held lags node a by the switch resistance times its load. On the midpoint the 16 um switch read 0.50, 0.44 and 0.50 dB at slow_cold, tt and fast_hot. The bench now searches the bounce twice, with the crest on the midpoint and 30 degrees earlier, takes the amplitude and lead of the recorded sine from the two trip points, and prints the midpoint figure beside it (on_midpoint_db). Its formula was checked by hand against held after the sample at 0, 15 and 30 degrees in a scratch run at slow_cold: the two-point amplitude of 36.08 mV predicted 35.98 mV at 15 degrees, and 35.99 mV was read. The row reads 0.38, 0.41 and 0.49 dB. tests/fast_bounce.test cuts the formula block from the bench and runs it on trip points with a known answer: a crest at 0.9 leading or lagging by 10 degrees (0.915 dB, +55.6 and -55.6 ps), one half on the midpoint (6.02 dB), and an unset, an unparsed or an inverted trip point, each of which withholds the figures.
 - Of the 0.49 dB at fast_hot, about 0.35 dB is already on held after the sample, for a small bounce of 15 mV as well as for 150 mV. With sh held high, so that the S/H tracks throughout, held follows the same bounce within 0.1 dB, and the AC bench puts held 0.10 dB below its DC gain at 500 MHz. The loss therefore comes with the sampling, and neither a faster sh edge, a track of 16 ns instead of 10 ns nor a preamp tail 1.5 times as large reduced it (the larger tail made it 0.40 dB). Its cause is not found, and the row is met with 0.01 dB to spare at fast_hot.
 
-- The pedestal row reads held 100 ps before lat rises, the instant the comparator uses, where it read halfway between sh and lat before. Held keeps moving over that 1.2 to 1.4 ns. The switch's charge is on held within 200 ps, and its residue differs by about 3 mV between the corners (about -2.3 mV at fast_hot with 0.3 V held against +0.9 mV at slow_cold with 0.4 V held, 4.3 um dummy fingers). After that held rises by 1.5 to 2 mV at every corner while the preamp's output common mode recovers by 13 to 21 mV from the equalizer's release, coupled back through the pair's gate-drain capacitance and the neutralization (scratch probes of the pedestal deck on the extracted core). Held further from the selected tap adds up to 3 mV more, because the fully steered pair lifts its tail. Three attempts are recorded (pedestal bench, extracted core): dummy fingers of 4.3 um read -1.05 to +2.74 mV, 4.2 um read -2.11 to +2.08 mV, and a PMOS switch of 4 um with a 2 um PMOS dummy, in a scratch copy of the extracted netlist with 4.2 um fingers, read -1.90 to +2.07 mV. With the supplies strapped afterwards the 4.2 um fingers read -2.16 to +2.05 mV (clean-clone CI run). The trim moves slow_cold by 0.66 mV and fast_hot by 1.06 mV for each 0.1 um of a finger, so it cannot bring both ends within 2 mV. The 4.2 um fingers are kept, and the row stays open. The common-mode path through the neutralization belongs with the clocked isolation, whose review decides whether the neutralization stays.
+- The pedestal row reads held 100 ps before lat rises, the instant the comparator uses, where it read halfway between sh and lat before. Held keeps moving over that 1.2 to 1.4 ns. The switch's charge is on held within 200 ps, and its residue differs by about 3 mV between the corners (about -2.3 mV at fast_hot with 0.3 V held against +0.9 mV at slow_cold with 0.4 V held, 4.3 um dummy fingers). After that held rises by 1.5 to 2 mV at every corner while the preamp's output common mode recovers by 13 to 21 mV from the equalizer's release, coupled back through the pair's gate-drain capacitance and the neutralization (scratch probes of the pedestal deck on the extracted core). Held further from the selected tap adds up to 3 mV more, because the fully steered pair lifts its tail. Three attempts are recorded (pedestal bench, extracted core): dummy fingers of 4.3 um read -1.05 to +2.74 mV, 4.2 um read -2.11 to +2.08 mV, and a PMOS switch of 4 um with a 2 um PMOS dummy, in a scratch copy of the extracted netlist with 4.2 um fingers, read -1.90 to +2.07 mV. With the supplies strapped afterwards the 4.2 um fingers read -2.16 to +2.05 mV (clean-clone CI run). The trim moves slow_cold by 0.66 mV and fast_hot by 1.06 mV for each 0.1 um of a finger, so it cannot bring both ends within 2 mV. The 4.2 um fingers were kept, and the row stayed open until the neutralization was resized (next note).
+- Scratch probes of held from the sample to the latch edge, on copies of the extracted netlist with one element changed at a time (pedestal deck at fast_hot and slow_cold, held 0.2, 0.3 and 0.4 V), separated three parts. With the equalizer held closed, the switch's residue reads -3.1 to -0.7 mV at fast_hot and +0.1 to +1.3 mV at slow_cold. The equalizer's release adds about -0.4 mV at both. With held 100 mV from vth the preamp's swing adds +0.3 to +3.2 mV, because the outputs' common mode rises and reaches held through both the gate-drain capacitance and the neutralization.
+  - Five changes moved both corners together and were not kept: the dummy's gate driven two inverters later (fast_hot 0.3 mV lower), sh stacks of 6 and 24 um instead of 12 um (0.1 to 0.5 mV), a shb inverter of twice the width, and removing the PMOS dummy or doubling the PMOS switch. The last two both moved held by +2.9 mV at fast_hot and +2.2 mV at slow_cold, which is their overlap capacitance alone.
+  - Smaller neutralization capacitors moved the cases with held 100 mV from vth apart, in the direction that offsets the corners' residues. 2.2 um units instead of 2.45 um took slow_cold at 0.4 V from +1.94 to +1.43 mV and fast_hot at 0.2 V from -0.25 to +0.56 mV, and left the cases with held at vth within 0.1 mV.
+  - With 2.1 um units (about 7 fF) and dummy fingers of 4.28 um the row is met. The pedestal reads 1.60, 1.17 and 0.58 mV at fast_hot, 1.46, 1.11 and 1.85 mV at slow_cold and 0.76, 0.23 and 1.05 mV at tt, for held 0.2, 0.3 and 0.4 V (pedestal deck by scripts/run_deck.tcl, extracted core). 2.0 um units with 4.25 um fingers read 1.60 mV at worst, but left trip_error at 7.45 mV at fast_hot (model and logic below).
+  - The dummy was moved 0.05 um to the right, because the wider fingers brought its Metal2 within 0.21 um of the switch's.
+- The fast bounce at slow_cold with the rail centred at 1.45 V missed its row at 0.512 dB, and a C1 gate of 4.6 um put the flatness at 0.52 dB. The smaller neutralization alone brought it to 0.476 dB (scratch run, 2.0 um units), and a 4.3 um gate to 0.414 dB with the flatness at 0.387 dB. The four cases read 0.365, 0.414 and 0.371 dB at worst at tt, slow_cold and fast_hot (fast_bounce deck by scripts/run_deck.tcl, extracted core).
 
 ## Preamplifier and latch
 
@@ -94,6 +100,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Under signoff, OMP_NUM_THREADS is 1, and OpenROAD's busy-waiting threads slowed global placement from under a second to 52 s on a loaded machine. scripts/flow.tcl sets OMP_WAIT_POLICY to PASSIVE and takes the thread count from the cores.
 
 - Once the model took its pedestal and offset from threshold runs at taps 8, 32 and 56, the planted attenuator-leg fault was no longer caught on the model_gain row. With a third of the rail on held no trip point lay in the runs' window, the bench exited with 1, and signoff read no gain at all (clean-clone CI run of 5bd8df7). The bench now prints the attenuator's gain as soon as its run is read, and a later failure withholds only the figures still due, whose rows then fail for want of a figure.
+- trip_error, the transistors' 50 percent point against the ideal tap on the rail, missed its project row of 6.25 mV at fast_hot at tap 8. With held at the tap, fast_hot leaves held below node a near tap 8 and slow_cold above it near tap 56, because the switch's residue at both corners rises with held. The two ends lay 12.55 mV apart against the 12.5 mV between the row's two sides, so no trim of the dummy centres them, and a wider dummy lifts fast_hot by 4.2 mV and slow_cold by 2.7 mV on the rail for each 0.1 um of a finger. Attempts (model bench, extracted core): 4.2 um fingers with 2.45 um neutralization read 9.45 mV at fast_hot, 4.25 um with 2.0 um 7.45 mV, and 4.28 um with 2.1 um 6.45 mV at fast_hot (tap 8) and 6.09 mV at slow_cold (tap 56). The last is kept and the row stays open with its best figure of 6.45 mV. A residue that does not rise with held, or a smaller spread between the corners, would close it.
 
 ## Benches
 
@@ -103,20 +110,21 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted core with the 16 um switch, its 8.8 um dummy and the 12 um sh stack (make crossings, commit d04841b).
+Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted hand-drawn core with 2.1 um neutralization units, 4.28 um dummy fingers and the 4.3 um C1 gate (`tclsh scripts/crossings.tcl 6`, the script of make crossings, run by hand on the sources of the commit that resized the neutralization). The pedestal is read 100 ps before lat rises.
 
 | Bench | Figure | slow_hot | fast_hot_lv | fast_cold | sf | fs | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| attenuator_ac | flatness_db | 0.377 | 0.211 | 0.108 | 0.195 | 0.239 | 0.277 | 0.204 |
-| attenuator_ac | zin_min_ohm | 1213 | 1290 | 1282 | 1241 | 1249 | 1299 | 1197 |
-| pedestal vheld=0.2 | pedestal_mv | 0.24 | 0.68 | 1.29 | 0.35 | 0.69 | 0.69 | 1.63 |
-| pedestal vheld=0.4 | pedestal_mv | 1.96 | 1.20 | 0.11 | 0.99 | 0.96 | 1.53 | 0.19 |
-| decision vcm=0.2 | decision_ns | 1.801 | 1.252 | 0.706 | 1.066 | 1.114 | 1.620 | 0.918 |
+| attenuator_ac | flatness_db | 0.271 | 0.132 | 0.204 | 0.119 | 0.149 | 0.256 | 0.125 |
+| attenuator_ac | zin_min_ohm | 1334 | 1428 | 1417 | 1367 | 1378 | 1440 | 1313 |
+| pedestal vheld=0.2 | pedestal_mv | 2.16 | 3.62 | 0.71 | 0.98 | 0.46 | 2.55 | 0.10 |
+| pedestal vheld=0.4 | pedestal_mv | 2.32 | 1.06 | 0.36 | 1.07 | 0.98 | 1.92 | 0.33 |
+| decision vcm=0.2 | decision_ns | 1.550 | 1.097 | 0.612 | 0.924 | 0.958 | 1.382 | 0.805 |
 | startup | bias_ua | 11.5 | 15.5 | 9.9 | 10.4 | 10.3 | 8.1 | 13.6 |
-| wake | wake_ns | 74.0 | 72.8 | 71.5 | 72.3 | 72.4 | 73.1 | 72.2 |
+| wake | wake_ns | 73.7 | 72.7 | 71.4 | 72.2 | 72.2 | 72.8 | 72.1 |
 | string | settle_error_mv | 0.43 | 0.09 | 0.04 | 0.11 | 0.09 | 0.37 | 0.10 |
 | string | tap_error_mv | 0.002 | 0.001 | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 |
 
-- Every block works and every row is met at every crossing. The flatness is 0.38 dB at worst (ss, 1.08 V, 125 C), and the decision 1.80 ns there.
-- The pedestal is closest to its row at ss, 1.08 V and 125 C with 0.4 V held (1.96 mV) and at ff with wcs passives with 0.2 V held (1.63 mV, negative). With the 6 um sh stack the second read 2.21 mV, which is why the stack was widened (attenuator and sample-and-hold above).
+- Every block works at every crossing, and every row but the pedestal is met. The flatness is 0.27 dB at worst (ss, 1.08 V, 125 C) and the decision 1.55 ns there.
+- The pedestal misses at three crossings: 3.62 mV at ff, 1.08 V and 125 C with 0.2 V held, 2.55 mV at ss with bcs passives with 0.2 V held, and 2.16 and 2.32 mV at ss, 1.08 V and 125 C. These are listed on signoff/pending. With held 100 mV from the selected tap the preamp's swing moves held by up to 3.6 mV, and the smaller neutralization that meets the row at the three corners enlarges it. The previous sizes (2.45 um units, 4.2 um fingers) read 1.87, 0.36 and 1.54 mV at ff, 1.08 V and 125 C, 0.49, 0.41 and 3.05 mV at ss, 1.08 V and 125 C, and 1.06, 0.66 and 2.11 mV at ss with bcs passives, for held 0.2, 0.3 and 0.4 V (scratch copy, same deck), so they missed at two crossings and at two of the three corners. Cutting the swing's path back to held belongs with the clocked isolation, whose review decides on the neutralization.
+- On the router-made drawing (commit d04841b, pedestal read halfway between sh and lat) every row was met at every crossing. The 6 um sh stack had read 2.21 mV at ff with wcs passives, which is why the stack was widened (attenuator and sample-and-hold above).
 - With the 8 um switch the decision took 2.03 ns at ss, 1.08 V and 125 C. The SR latch's inverters and NAND gates were doubled to 6 um and the tail and clock inverter widened by a third, and the same deck then read 1.80 ns (scripts/run_deck.tcl slow_hot benches/decision.sp vcm=0.2). The flatness then missed at that crossing (0.56 dB) and at ss with bcs passives (0.75 dB), which the 16 um switch mended.
