@@ -114,37 +114,37 @@ The third round read the landed design with every row met: the netlists and benc
      - fast_bounce read 0.49 dB at fast_hot, most of the loss arriving after the switch opens through 3.07 fF from node a to held, and 400 MHz read worse than 500 MHz.
      - serious
      - held leaves the switch between vss shields and runs beside no clock and not beside node a, so the wiring adds at most 0.3 fF to the switch's own coupling (R37).
-     - Node a couples to held by 2.71 fF in the extraction of the hand-drawn core. A trial cell with the two switches alone gave 2.41 fF, so the wiring adds about 0.3 fF. ``benches/fast_bounce.sp`` runs four cases (350, 400 and 500 MHz on 1.2 V, 500 MHz on 1.45 V) as points of the row. Clean-clone CI run of 5bd8df7, extracted core: 0.43, 0.42, 0.41 and 0.40 dB at tt, 0.37, 0.37, 0.38 and 0.51 dB at slow_cold, 0.44, 0.44, 0.49 and 0.43 dB at fast_hot. The case on 1.45 V misses at slow_cold and is pending.
+     - Node a couples to held by 2.71 fF in the extraction of the hand-drawn core. A trial cell with the two switches alone gave 2.41 fF, so the wiring adds about 0.3 fF. ``benches/fast_bounce.sp`` runs four cases (350, 400 and 500 MHz on 1.2 V, 500 MHz on 1.45 V) as points of the row. Clean-clone CI run of 628a1ea, extracted core: 0.36, 0.36, 0.35 and 0.28 dB at tt, 0.27, 0.25, 0.32 and 0.41 dB at slow_cold, 0.32, 0.37, 0.36 and 0.36 dB at fast_hot. Met. The case on 1.45 V had read 0.51 dB at slow_cold (run of 5bd8df7) and was met with the smaller neutralization and a 4.3 um C1 gate (design notes).
    * - R19
      - As lat rises held jumps 13 to 18 mV and vth 6 to 7 mV, because the latch's tail edge throws a common-mode step onto the preamp's outputs.
      - serious
      - Clocked isolation between the preamp's outputs and the latch's inputs (planned, not built yet). The drawing leaves room for its mirror pair of switches beside the latch's inputs.
-     - ``make kickback`` on the hand-drawn core (kick_mv, the largest step of held and vth at either lat edge): 10.1, 7.8 and 12.7 mV at tt, slow_cold and fast_hot. Held steps +10.1, +7.8 and +12.7 mV as lat rises and -6.5, -4.2 and -8.0 mV as it falls, vth +4.6, +3.5 and +6.0 mV and -4.2, -2.7 and -5.3 mV. Not met, the clocked isolation is the next change. ``tests/kickback.test`` runs the bench's measurement on waveforms with known steps.
+     - ``make kickback`` on the hand-drawn core of 628a1ea (kick_mv, the largest step of held and vth at either lat edge): 9.1, 7.0 and 11.7 mV at tt, slow_cold and fast_hot. Held steps +9.1, +7.0 and +11.7 mV as lat rises and -5.9, -3.8 and -7.2 mV as it falls, vth +4.2, +3.2 and +5.5 mV and -3.8, -2.4 and -4.8 mV. Before the neutralization was resized they read 10.1, 7.8 and 12.7 mV. Not met, the clocked isolation is the next change. ``tests/kickback.test`` runs the bench's measurement on waveforms with known steps.
    * - R20
      - With a DC rail held at the latch edge sits 0.9 to 1.9 mV above rail/4, and no row saw it.
      - serious
      - The pedestal bench prints held_error_mv, held 100 ps before lat against the attenuator's own DC output, at held 0.2, 0.3 and 0.4 V. A row at 1.0 mV comes with the clocked isolation.
-     - ``held_error_mv`` from the pedestal bench (clean-clone CI run of 5bd8df7, extracted core), at held 0.2, 0.3 and 0.4 V: -0.10, +0.28 and +2.05 mV at tt, +0.97, +1.41 and +2.96 mV at slow_cold, +0.47, -1.34 and +0.34 mV at fast_hot. Over the planned 1.0 mV at four of nine points.
+     - ``held_error_mv`` from the pedestal bench (clean-clone CI run of 628a1ea, extracted core), at held 0.2, 0.3 and 0.4 V: +1.51, +0.98 and +1.80 mV at tt, +2.28, +1.94 and +2.68 mV at slow_cold, +2.36, -0.44 and +0.15 mV at fast_hot. Over the planned 1.0 mV at six of nine points. In the run of 5bd8df7, before the neutralization was resized, it was over at four.
    * - R21
      - The pedestal row read held halfway between sh and lat, where held still moves by about 1 mV/ns.
      - serious
      - The row reads held 100 ps before lat, the offset bench's instant, and the bench prints the drift from the sample to that instant.
-     - Pedestal row, read 100 ps before lat rises (clean-clone CI run of 5bd8df7, extracted core): 0.93, 0.55 and 1.22 mV at tt, 0.07, 0.50 and 2.05 mV at slow_cold, 0.37, 2.16 and 0.47 mV at fast_hot, with held drifting 1.5 to 6.6 mV from 100 ps after the sample to that instant. The row is open and pending after three recorded attempts (design notes): no dummy width holds slow_cold and fast_hot within 2 mV together. ``make crossings`` was not rerun on the hand-drawn core.
+     - Pedestal row, read 100 ps before lat rises (clean-clone CI run of 628a1ea, extracted core): 0.76, 0.23 and 1.05 mV at tt, 1.46, 1.11 and 1.85 mV at slow_cold, 1.60, 1.17 and 0.58 mV at fast_hot, with held drifting 1.1 to 7.4 mV from 100 ps after the sample to that instant. Met, with 2.1 um neutralization units and 4.28 um dummy fingers after four attempts (design notes). ``make crossings`` on the same sources misses at three crossings (3.62 mV at worst, ff at 1.08 V and 125 C with 0.2 V held), listed on signoff/pending.
    * - R22
      - The sweep row sat at its limit because two samples lay within 1 mV of tap 32, and the bench assumed a sampling instant 47 to 93 ps off the measured one.
      - serious
      - The sweep bench takes the phase from the measured sh instant and prints held minus vth at every decision and the least margin. ``make sweep-worst-phase`` runs slow_cold at 15 degrees.
-     - Sweep bench (clean-clone CI run of 5bd8df7, extracted core): phase 1.50 degrees from the measured sh instant, count_error 0.21, 1.0 and 1.0 at tt, slow_cold and fast_hot, least margin 0.53, 0.78 and 0.60 mV at tap 32, and no decision against the sign of held minus vth. ``make sweep-worst-phase`` at slow_cold and 15 degrees: count_error 0.79, least margin 0.26 mV at tap 24, and one decision against its sign there. ``tests/sweep_report.test`` covers the margin report.
+     - Sweep bench (clean-clone CI run of 628a1ea, extracted core): phase 1.50 degrees from the measured sh instant, count_error 0.21, 1.0 and 0.21 at tt, slow_cold and fast_hot, least margin 0.02, 1.11 and 0.45 mV at tap 32, and no decision against the sign of held minus vth. ``make sweep-worst-phase`` at slow_cold and 15 degrees on 628a1ea: count_error 0.79, least margin 0.10 mV at tap 24, and two decisions against their sign there. ``tests/sweep_report.test`` covers the margin report.
    * - R23
      - The latch was two copied halves with balance stubs of 8 and 16 um that hid about 5 mV of systematic offset.
      - serious
      - The latch is drawn as mirror images about the preamp pair's axis, with no stub.
-     - ``make systematic-offset`` on the hand-drawn core with no stub, offset_mv at taps 0, 8, 32, 56 and 63: -0.62, -0.47, -0.33, -0.25 and -0.49 mV at tt, -0.59, -0.83, -0.38, -0.43 and -0.58 mV at slow_cold, -0.33, -0.22, -0.23, -0.27 and -0.05 mV at fast_hot. Within 0.5 mV at 11 of 15 points (the staircase steps 0.5 mV). The decision bench's trip_offset_mv is -0.21 and -0.18 mV at tt, -0.56 and -0.24 mV at slow_cold and +0.04 and -0.00 mV at fast_hot, at vcm 0.2 and 0.4 V (clean-clone CI run of 5bd8df7).
+     - ``make systematic-offset`` on the hand-drawn core of 628a1ea with no stub, offset_mv at taps 0, 8, 32, 56 and 63: -0.38, -0.70, -0.58, -0.43 and -0.66 mV at tt, -0.66, -0.90, -0.45, -0.47 and -0.61 mV at slow_cold, -0.26, -0.15, -0.15, -0.14 and -0.42 mV at fast_hot. Within 0.5 mV at 8 of 15 points (the staircase steps 0.5 mV), against 11 of 15 before the neutralization was resized. The decision bench's trip_offset_mv is -0.47 and -0.37 mV at tt, -0.66 and -0.55 mV at slow_cold and -0.15 and -0.13 mV at fast_hot, at vcm 0.2 and 0.4 V (clean-clone CI run of 628a1ea).
    * - R24
      - The preamp's outputs ran 82 um to the latch (54 fF each), which cut the edge gain from 4.15 to 2.68.
      - serious
      - The latch sits directly above the preamp pair.
-     - The latch's pair gates lie about 6.5 um from the preamp pair's drains. outp and outn carry 37 fF each, most of it to the vss shields along the run to the loads and sinks. Edge gain 3.12 at tt (``benches/preamp_edge.sp``, extracted, before the supply straps were widened). Decision time 0.94, 1.39 and 0.80 ns at tt, slow_cold and fast_hot (clean-clone CI run of 5bd8df7).
+     - The latch's pair gates lie about 6.5 um from the preamp pair's drains. outp and outn carry 37 fF each, most of it to the vss shields along the run to the loads and sinks. Edge gain 3.12 at tt (``benches/preamp_edge.sp``, extracted, before the supply straps were widened). Decision time 0.94, 1.40 and 0.80 ns at tt, slow_cold and fast_hot (clean-clone CI run of 628a1ea).
    * - R25
      - vddq was one 0.29 um track of about 54 ohm, and the latch's vss shared Chold's return.
      - serious
@@ -164,7 +164,7 @@ The third round read the landed design with every row met: the netlists and benc
      - The model read held at two instants, 1.43 mV apart, so it tripped 2.57 mV (on the rail) away from the transistors.
      - serious
      - The model's pedestal and offset are both read 100 ps before lat, the offset at taps 8, 32 and 56, and the model bench prints trip_error against the ideal tap.
-     - Model bench (clean-clone CI run of 5bd8df7, extracted core): the model's 50 percent point lies 0.28, 0.70 and 0.16 mV from the transistors' on the rail at tt, slow_cold and fast_hot, with the pedestal and offset both read at the latch edge at taps 8, 32 and 56 (offset -0.37, -0.73 and -0.17 mV). ``tests/model.test`` covers the new figures. trip_error is under R34.
+     - Model bench (clean-clone CI run of 628a1ea, extracted core): the model's 50 percent point lies 0.47, 0.25 and 0.20 mV from the transistors' on the rail at tt, slow_cold and fast_hot, with the pedestal and offset both read at the latch edge at taps 8, 32 and 56 (offset -0.58, -0.75 and -0.32 mV). ``tests/model.test`` covers the new figures. trip_error is under R34.
    * - R29
      - The model's agreement row is static, and its testbenches sample 16.5 degrees off the decks' bounce phase.
      - serious
@@ -194,7 +194,7 @@ The third round read the landed design with every row met: the netlists and benc
      - trip_error allows 1.56 mV at the comparator while the single-term targets sum to 2.5 mV.
      - serious
      - trip_error binds the sum. The single-term figures keep the budget table's values as diagnoses.
-     - Project row trip_error (model bench, worst of taps 8, 32 and 56): 3.52, 4.59 and 9.45 mV at tt, slow_cold and fast_hot (clean-clone CI run of 5bd8df7). fast_hot misses at tap 8 and is pending, for the same cause as the pedestal row.
+     - Project row trip_error (model bench, worst of taps 8, 32 and 56): 4.13, 6.09 and 6.45 mV at tt, slow_cold and fast_hot (clean-clone CI run of 628a1ea), against 3.52, 4.59 and 9.45 mV in the run of 5bd8df7. fast_hot misses at tap 8 by 0.2 mV after three attempts on the hand-drawn core and is pending with its best figure, because fast_hot at tap 8 and slow_cold at tap 56 lie 12.55 mV apart (design notes).
    * - R35
      - A sampling delay line would register the previous decision and move the tap in hold.
      - serious

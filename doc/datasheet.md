@@ -86,37 +86,37 @@ The stock OpenROAD flow takes the sequencer to a routed block on sg13g2_stdcell 
 
 ## Electrical characteristics
 
-Every figure comes from the whole sign-off run of `.ci/run` on a clean clone of commit 5bd8df7 (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure comes from the whole sign-off run of `.ci/run` on a clean clone of commit 628a1ea (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|---|---|
-| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.23 | 0.29 | 0.22 | extracted |
-| Hold pedestal, 100 ps before lat rises | held 0.2 / 0.3 / 0.4 V, tap 32 | at most 2 mV | 0.93 / 0.55 / 1.22 | 0.07 / 0.50 / 2.05 | 0.37 / 2.16 / 0.47 | extracted, missed |
-| Held at the latch edge minus the attenuator's DC output | held 0.2 / 0.3 / 0.4 V, tap 32 | none | -0.10 / +0.28 / +2.05 | +0.97 / +1.41 / +2.96 | +0.47 / -1.34 / +0.34 | extracted |
-| Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.39 / 1.39 | 0.80 / 0.78 | extracted |
-| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.82 | | | extracted |
+| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.13 | 0.39 | 0.12 | extracted |
+| Hold pedestal, 100 ps before lat rises | held 0.2 / 0.3 / 0.4 V, tap 32 | at most 2 mV | 0.76 / 0.23 / 1.05 | 1.46 / 1.11 / 1.85 | 1.60 / 1.17 / 0.58 | extracted |
+| Held at the latch edge minus the attenuator's DC output | held 0.2 / 0.3 / 0.4 V, tap 32 | none | +1.51 / +0.98 / +1.80 | +2.28 / +1.94 / +2.68 | +2.36 / -0.44 / +0.15 | extracted |
+| Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.40 / 1.39 | 0.80 / 0.79 | extracted |
+| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.62 | | | extracted |
 | Wake-up, pd release to first valid decision | bias start-up included | at most 500 ns | 72.2 | 72.9 | 12.1 | extracted |
 | Bias current 1 us after a supply ramp | ramps of 10 ns, 1 us and 1 ms from the zero-current state, least | at least 1 uA | 10.4 | 6.5 | 16.9 | schematic |
-| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 144.0 | | | extracted |
+| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 143.5 | | | extracted |
 | Power-down current | vddq, attenuator excluded | at most 50 nA (stretch) | 12.6 | | | extracted |
-| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1379 | 1331 | 1434 | extracted |
-| Fast bounce, crest recorded against DC | 150 mV at 350, 400 and 500 MHz on 1.2 V and 500 MHz on 1.45 V, worst, at the sampler's own sampling instant | at most 0.5 dB (project) | 0.43 | 0.51 | 0.49 | extracted, missed at slow_cold on 1.45 V |
-| Sampling instant, lead on the sh midpoint | 150 mV, the four cases | none | 26 to 32 ps | 51 to 75 ps | 13 to 19 ps | extracted |
-| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 0.21 | 1.0 | 1.0 | extracted, with the sequencer in d_cosim |
-| Coarse sweep, least margin of held over vth at the latch edge | bench bounce, samples at 1.5 degrees | none | 0.53 mV | 0.78 mV | 0.60 mV | extracted |
-| Trip point against the ideal tap, on the rail | taps 8, 32, 56, worst | at most 6.25 mV (project) | 3.52 | 4.59 | 9.45 | extracted, missed at fast_hot |
-| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 0.28 | 0.70 | 0.16 | model |
+| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1372 | 1325 | 1427 | extracted |
+| Fast bounce, crest recorded against DC | 150 mV at 350, 400 and 500 MHz on 1.2 V and 500 MHz on 1.45 V, worst, at the sampler's own sampling instant | at most 0.5 dB (project) | 0.36 | 0.41 | 0.37 | extracted |
+| Sampling instant, lead on the sh midpoint | 150 mV, the four cases | none | 28 to 32 ps | 51 to 70 ps | 10 to 19 ps | extracted |
+| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 0.21 | 1.0 | 0.21 | extracted, with the sequencer in d_cosim |
+| Coarse sweep, least margin of held over vth at the latch edge | bench bounce, samples at 1.5 degrees | none | 0.02 mV | 1.11 mV | 0.45 mV | extracted |
+| Trip point against the ideal tap, on the rail | taps 8, 32, 56, worst | at most 6.25 mV (project) | 4.13 | 6.09 | 6.45 | extracted, missed at fast_hot |
+| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 0.47 | 0.25 | 0.20 | model |
 | Attenuator ratio taken by the model | fitted from 0.8 to 1.6 V | 0.2475 to 0.2525 (project) | 0.2500 | 0.2500 | 0.2500 | extracted block run |
 | Sequencer testbench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | | RTL with the model |
 | Sequencer routing violations, setup and hold slack | stock flow, 50 MHz, 5 percent derate | 0, at least 0 ns | 0, 13.05 ns, 0.076 ns | | | routed, worse of the slow and fast libraries |
 
-The flatness is set at slow_cold with the rail at 1.6 V, where node a sits at 0.4 V and the NMOS switch has the least overdrive. The pedestal is read 100 ps before lat rises, where the comparator uses held, and misses its limit at slow_cold with 0.4 V held and at fast_hot with 0.3 V held. The switch's charge residue differs by about 3 mV between those corners, and held drifts by 1.5 to 6.6 mV after the sample while the preamp's outputs recover from the equalizer's release, so no dummy width meets both. The same spread makes the trip point at tap 8 at fast_hot 9.45 mV high on the rail. The fast bounce row takes the recorded crest at the sampler's own sampling instant, which leads the sh midpoint by the figure in the table, and a bounce is asynchronous to the clock, so that lead shifts no recorded value. Two of the sweep's twelve samples at tap 32 fall within 1 mV of the tap, so 5, 6 and 7 all meet the sweep row. At fast_hot the first cycle after the release is already right, so the wake-up reads one cycle where tt and slow_cold need four.
+The flatness is set at slow_cold with the rail at 1.6 V, where node a sits at 0.4 V and the NMOS switch has the least overdrive. The pedestal is read 100 ps before lat rises, where the comparator uses held. The switch's charge residue differs by about 2.6 mV between slow_cold and fast_hot, and with held 100 mV from the selected tap the preamp's swing moves held by up to 3 mV more, so the pedestal lies closest to its limit at slow_cold with 0.4 V held. At three crossings of the supply, process and temperature ranges it exceeds 2 mV (3.62 mV at worst, at ff, 1.08 V and 125 C with 0.2 V held, make crossings run by hand). The same spread makes the trip point at tap 8 at fast_hot 6.45 mV high on the rail. The fast bounce row takes the recorded crest at the sampler's own sampling instant, which leads the sh midpoint by the figure in the table, and a bounce is asynchronous to the clock, so that lead shifts no recorded value. Two of the sweep's twelve samples at tap 32 fall within 1 mV of the tap, so 5, 6 and 7 all meet the sweep row. At tt one of them lies 0.02 mV above vth at the latch edge. At fast_hot the first cycle after the release is already right, so the wake-up reads one cycle where tt and slow_cold need four.
 
-The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 0.98, 1.89 and 0.65 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
+The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 0.99, 1.87 and 0.65 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
 
 ## Curves
 
-The three curves below were made by `make plots` on the core as drawn before it was redrawn by hand (commit d04841b), and were not made again here because gnuplot is not installed on this machine. The tables above hold the present figures.
+The three curves below were made by `make plots` on the extracted core of commit 628a1ea, the same circuit as the tables above.
 
 The attenuator's gain against frequency with the rail at 1.2 V (AC with the S/H tracking, extracted core, `make plots`):
 
@@ -130,13 +130,13 @@ The decision time from the latch clock edge against the overdrive at vcm 0.2 V (
 
 ![Decision time](decision_time.png)
 
-The distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine. The plot shows taps 16 to 48. It was made by `make distribution` with the model parameters of the clean-clone sign-off run of d04841b at tt, before the core was redrawn, and was not made again here because gnuplot is not installed on this machine. Taps 22 to 36 lie within 0.005 of the ideal and taps 38 to 42 within 0.011, and the largest difference is 0.056 at tap 44, at the bounce's edge, where the estimated noise smears the step.
+The distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine. The plot shows taps 16 to 48. It was made by `make distribution` with the model parameters of the clean-clone sign-off run of 628a1ea at tt. Taps 22 to 36 lie within 0.005 of the ideal and taps 38 to 42 within 0.010, and the largest difference is 0.051 at tap 44, at the bounce's edge, where the estimated noise smears the step.
 
 ![Distribution](distribution.png)
 
 ## Layout
 
-The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. Every device is placed at explicit coordinates and every wire drawn as an explicit path. It is 17,451 um2 with 767 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one column with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays under a TopMetal2 lid on vss. The latch sits above the preamp pair as two mirror images about the pair's axis, with its own tap ring, and its trip point lies -0.05 to -0.83 mV from held at taps 0, 8, 32, 56 and 63 over the three corners (`make systematic-offset`). The supplies are TopMetal1 straps with via arrays, under 1 ohm from the port to every block but the attenuator.
+The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. Every device is placed at explicit coordinates and every wire drawn as an explicit path. It is 17,451 um2 with 767 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one column with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays under a TopMetal2 lid on vss. The latch sits above the preamp pair as two mirror images about the pair's axis, with its own tap ring, and its trip point lies -0.14 to -0.90 mV from held at taps 0, 8, 32, 56 and 63 over the three corners (`make systematic-offset` on 628a1ea). The supplies are TopMetal1 straps with via arrays, under 1 ohm from the port to every block but the attenuator.
 
 ![Core layout](core_layout.png)
 
@@ -147,12 +147,12 @@ model/sampler_model.sv is a real-number SystemVerilog model of the analog path f
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | gain | 0.25000 | 0.25000 | 0.25001 |
-| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | -0.73 / 0.28 / 1.06 | 0.72 / 1.40 / 1.74 | -2.50 / -1.35 / -0.42 |
-| offset (mV) | -0.37 | -0.73 | -0.17 |
+| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | 0.02 / 0.98 / 1.73 | 1.22 / 1.93 / 2.24 | -1.56 / -0.46 / 0.45 |
+| offset (mV) | -0.58 | -0.75 | -0.32 |
 | noise, estimate (mV rms) | 0.98 | 1.89 | 0.65 |
 | clk fall to sh fall (ns) | 0.10 | 0.14 | 0.07 |
 | clk fall to lat rise (ns) | 1.33 | 1.51 | 1.34 |
-| decision time (ns) | 0.94 | 1.39 | 0.78 |
+| decision time (ns) | 0.94 | 1.39 | 0.79 |
 | wake time (ns) | 72.2 | 72.9 | 12.1 |
 
 The model reads held at one instant, 100 ps before lat rises. Its pedestal is held there minus gain times the rail, fitted at the trip points of taps 8, 32 and 56, and its offset is the trip point minus gain times the rail minus that pedestal. The pedestal row measures held at the same instant but with tap 32 selected at every held value, so held far from the tap adds the preamp's drift there.

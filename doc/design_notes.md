@@ -110,7 +110,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted hand-drawn core with 2.1 um neutralization units, 4.28 um dummy fingers and the 4.3 um C1 gate (`tclsh scripts/crossings.tcl 6`, the script of make crossings, run by hand on the sources of the commit that resized the neutralization). The pedestal is read 100 ps before lat rises.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted hand-drawn core with 2.1 um neutralization units, 4.28 um dummy fingers and the 4.3 um C1 gate (`tclsh scripts/crossings.tcl 6`, the script of make crossings, run by hand on commit 628a1ea). The pedestal is read 100 ps before lat rises.
 
 | Bench | Figure | slow_hot | fast_hot_lv | fast_cold | sf | fs | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
