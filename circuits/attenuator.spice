@@ -25,9 +25,9 @@ xr2 a vss vss rppd w=1u l=38.5u b=0
 * On the extracted hand-drawn core the worst case is slow_cold with the rail
 * at 1.6 V, where the switch is slowest. Eleven units with a 4.3 um gate read
 * 0.13, 0.38 and 0.12 dB at tt, slow_cold and fast_hot. A wider gate lifts the
-* fast bounce's crest at slow_cold and 1.45 V, and costs flatness there: a
-* 3.9 um gate left 0.36 dB, 4.2 um 0.32 dB, and 4.4 um or twelve units 0.43
-* to 0.49 dB.
+* fast bounce's crest at slow_cold and 1.45 V, and costs flatness there. With
+* the neutralization at 2.45 um a 3.9 um gate left 0.36 dB at slow_cold, and
+* 4.4 um or twelve units 0.43 to 0.49 dB.
 * The top plates sit on node a and the bottom plates on the rail, which keeps
 * the bottom plate's capacitance to the substrate off a.
 xc1_1 a rail cap_cmim w=2u l=2u
