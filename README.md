@@ -35,7 +35,7 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on a clean clone of commit 628a1ea (`signoff run` of signoff/core.toml and signoff/sampler.toml on 8 cores). signoff/core.toml ends in SIGNOFF PASS and signoff/sampler.toml in SIGNOFF OPEN, with its one open item, the trip_error project row, on signoff/pending. The commits after it change only the documents and the pending list. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its hand-drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
+The figures come from the whole run of `.ci/run` on a clean clone of commit 628a1ea (`signoff run` of signoff/core.toml and signoff/sampler.toml on 8 cores). signoff/core.toml ends in SIGNOFF PASS and signoff/sampler.toml in SIGNOFF OPEN, with its one open item, the trip_error project row, on signoff/pending. The commits after it change only the documents, the plots, a comment and the pending list. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its hand-drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
