@@ -20,22 +20,22 @@ vpd pd_src 0 0
 rpd pd_src pd 2k
 
 * TAP LINES
-* Tap 32 selected, each line through the 2 kohm of a driving cell
-vtapsel tapsel_src 0 {vdd}
-rtapsel tapsel_src tapsel 2k
-vtapoff tapoff_src 0 0
-rtapoff tapoff_src tapoff 2k
+* Tap 32 unless on_tap is set, which selects the tap nearest held, where the
+* decisions at that rail are made.
+.param on_tap=0
+.param tap={on_tap > 0.5 ? min(63, floor((vheld - vreflo) / (vrefhi - vreflo) * 64 + 0.5)) : 32}
+.include circuits/dac_lines.spice
 
 .include circuits/sampler.spice
 xdut rail reflo refhi clk pd
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapsel tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
-+ tapoff tapoff tapoff tapoff tapoff tapoff tapoff tapoff
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
++ tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39
++ tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47
++ tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55
++ tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + cmp vddq 0 sampler
 
 * The bias has a zero-current state and the SR latch a metastable point,
@@ -91,10 +91,12 @@ let value = v(vddq)[0]
 set supply = $&value
 
 if $fail = 0
-  let pedestal_mv = abs(v_edge - v_before) * 1e3
+  let step_mv = (v_edge - v_before) * 1e3
+  let pedestal_mv = abs(step_mv)
   let drift_mv = (v_edge - v_hold) * 1e3
   let settle_ns = (t_latch - t_sample) * 1e9
   echo "pedestal_mv = $&pedestal_mv"
+  echo "step_mv = $&step_mv"
   echo "drift_mv = $&drift_mv"
   echo "settle_ns = $&settle_ns"
 else

@@ -8,6 +8,8 @@ set runs {
     {attenuator_ac {} {flatness_db zin_min_ohm}}
     {pedestal {vheld=0.2} {pedestal_mv}}
     {pedestal {vheld=0.4} {pedestal_mv}}
+    {pedestal {vheld=0.2 on_tap=1} {pedestal_mv}}
+    {pedestal {vheld=0.4 on_tap=1} {pedestal_mv}}
     {decision {vcm=0.2} {decision_ns}}
     {startup {} {bias_ua}}
     {wake {} {wake_ns}}
