@@ -19,15 +19,9 @@ xr2 a vss vss rppd w=1u l=38.5u b=0
 * tracks Chold and C2 over the capacitor corners, and the gate part stands for
 * the rppd body, switch and preamp capacitance, which do not follow them. With
 * C1 all MIM the gain moved 0.4 dB between the capacitor corners.
-* Eleven 2 um units are connected, trimmed on the extracted core. The drawn
-* array has five more as spares, so the units move the trim in steps of
-* 6.3 fF, about 0.2 dB at 500 MHz, and the gate's width moves it finely.
-* On the extracted hand-drawn core the worst case is slow_cold with the rail
-* at 1.6 V, where the switch is slowest. Eleven units with a 4.3 um gate read
-* 0.13, 0.38 and 0.12 dB at tt, slow_cold and fast_hot. A wider gate lifts the
-* fast bounce's crest at slow_cold and 1.45 V, and costs flatness there. With
-* the neutralization at 2.45 um a 3.9 um gate left 0.36 dB at slow_cold, and
-* 4.4 um or twelve units 0.43 to 0.49 dB.
+* Sixteen 2 um units and a 4.3 um gate read 0.20, 0.27 and 0.19 dB at tt,
+* slow_cold and fast_hot on the extracted core, worst with the rail at 1.6 V.
+* A wider gate lifts the fast bounce's crest at slow_cold and 1.45 V.
 * The top plates sit on node a and the bottom plates on the rail, which keeps
 * the bottom plate's capacitance to the substrate off a.
 xc1_1 a rail cap_cmim w=2u l=2u
@@ -41,7 +35,20 @@ xc1_8 a rail cap_cmim w=2u l=2u
 xc1_9 a rail cap_cmim w=2u l=2u
 xc1_10 a rail cap_cmim w=2u l=2u
 xc1_11 a rail cap_cmim w=2u l=2u
+xc1_12 a rail cap_cmim w=2u l=2u
+xc1_13 a rail cap_cmim w=2u l=2u
+xc1_14 a rail cap_cmim w=2u l=2u
+xc1_15 a rail cap_cmim w=2u l=2u
+xc1_16 a rail cap_cmim w=2u l=2u
 xc1_gate rail a rail rail sg13_lv_pmos w=4.3u l=1u  ; about 53 fF in inversion, scaled from 44 fF at 3.6 um
-xc2 a vss cap_cmim w=2u l=2u  ; one unit, keeps the track decay short
+* C2 is sized for the sample, not the divider. It brings node a to about the
+* capacitance of held, near 300 fF each with the switch open, so the switch's
+* channel charge splits evenly between them at any edge rate, and the
+* half-size dummy cancels it at every corner and held value. C1 grows with it
+* by a third.
+xc2_1 a vss cap_cmim w=4.1u l=4.1u
+xc2_2 a vss cap_cmim w=4.1u l=4.1u
+xc2_3 a vss cap_cmim w=4.1u l=4.1u
+xc2_4 a vss cap_cmim w=4.1u l=4.1u
 
 .ends attenuator

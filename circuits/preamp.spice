@@ -35,12 +35,11 @@ xsink2 outp nbias vss vss sg13_lv_nmos w=16u l=4u ng=2
 * vth, and the pair's gate-drain capacitance carries that back onto held.
 * Each input couples to the opposite output, which cancels most of it.
 * Without them a 100 mV overdrive moved held by 4 to 5.6 mV before the latch
-* edge. They are kept below the gate-drain capacitance because with held
-* 100 mV from vth the outputs' common mode rises, and both paths carry that
-* to held. With 2.1 um units and the dummy switch re-trimmed, the pedestal
-* spans 3.0 mV over the corners and held values, against 4.2 mV with 2.45 um.
-xneutp inp outp cap_cmim w=2.1u l=2.1u  ; about 7 fF
-xneutn inn outn cap_cmim w=2.1u l=2.1u
+* edge. What is left differs with the sign of held minus vth, so no size
+* cancels both. With 2.6 um units, held 100 mV below vth is pulled by 0 to
+* +2.4 mV and held 100 mV above it by +1.3 to +1.5 mV (extracted core).
+xneutp inp outp cap_cmim w=2.6u l=2.6u  ; about 11 fF
+xneutn inn outn cap_cmim w=2.6u l=2.6u
 
 * EQUALIZER
 * Shorts the outputs while the S/H tracks and opens with the sample, so the

@@ -3,12 +3,12 @@
 set att_resistor {w 1 l 38.5}
 set c1_side 2
 set c1_units 16
-set c1_connected 11               ;# the attenuator lists exactly these, trimmed on the extraction
 set c1_gate {w 4.3 l 1 nf 1}
-set c2_side 2
+set c2_side 4.1
+set c2_units 4
 set switch_n {w 4 l 0.13 nf 4}
 set switch_p {w 2 l 0.13 nf 1}
-set dummy_n {w 4.28 l 0.13 nf 2}
+set dummy_n {w 4 l 0.13 nf 2}
 set dummy_p {w 1 l 0.13 nf 1}
 set hold_side 5.72                ;# four units, 200 fF
 set pre_tail {w 8 l 1 nf 1}
@@ -16,7 +16,7 @@ set pre_pair {w 6 l 0.35 nf 2}    ;# one unit, two units per side
 set pre_sink {w 8 l 4 nf 1}       ;# one unit, two units per device
 set pre_equalizer {w 1 l 0.13 nf 1}  ;# one half
 set load_resistor {w 2 l 85}      ;# two in series per load
-set neutral_side 2.1
+set neutral_side 2.6
 set lat_pair {w 4 l 0.3 nf 1}     ;# one unit, two units per side
 set lat_clock_p {w 6 l 0.13 nf 2}
 set lat_clock_n {w 3 l 0.13 nf 2}
@@ -43,16 +43,15 @@ source [file join $project layout devices.tcl]
 # below the switch, and held leaves the switch upwards between two vss
 # shields, so a and held never share a channel.
 proc front_end {x0 y0} {
-    global origin att_resistor c1_side c1_units c1_connected c1_gate c2_side
+    global origin att_resistor c1_side c1_units c1_gate c2_side c2_units
     global switch_n switch_p dummy_n dummy_p
     set origin [list $x0 $y0]
 
     # C1, C2 and the gate capacitor
     # C1 has its top plates on node a and its Metal5 bottom plate on the
-    # rail, which keeps the plate's own capacitance off node a. The spares
-    # at the left end have both plates on the rail.
-    device xatt_c1 [cap_array $c1_side $c1_units $c1_connected a rail] 30.1 4.1 {a 18.3 all}
-    device xatt_xc2 [mirror [cap_block $c2_side 1 1 a vss]] 64.5 4.1 {a 18.3 all}
+    # rail, which keeps the plate's own capacitance off node a.
+    device xatt_c1 [cap_array $c1_side $c1_units a rail] 30.1 4.1 {a 18.3 all}
+    device xatt_xc2 [mirror [cap_block $c2_side $c2_units 1 a vss]] 74.1 4.1 {a 18.3 all}
     device xatt_xc1_gate [mos sg13_lv_pmos $c1_gate rail rail a rail n] 66 13.5 {a 18.3 all rail 9.5 all}
 
     # Resistors
@@ -129,7 +128,7 @@ proc front_end {x0 y0} {
 
     # Held between vss shields
     # On the extraction of this drawing the coupling capacitors between a and
-    # held sum to 2.71 fF. A trial cell in Magic with the two switches alone,
+    # held sum to 2.70 fF. A trial cell in Magic with the two switches alone,
     # their strips joined on Metal3 at the pads, gave 2.41 fF, so the leads
     # add about 0.3 fF and the rest is the switches' own strips and pads.
     track 28.0 71.49 87.38
@@ -529,6 +528,7 @@ foreach x {10 15.69 16.2 22.8 23.31 26.55 33.16 33.67 35.39 35.9 42.51 45.76 46.
 # TopMetal2 on vss over every MIM array, joined to the vss port's bar
 rect metal7 -0.5 -0.5 68.5 9
 rect metal7 68.5 0 118 3
+rect metal7 68.5 3 87.5 9
 rect metal7 86.4 21.3 104.6 36.6
 rect metal7 100 3 103 21.3
 rect metal7 59.2 43.7 74.3 48.3

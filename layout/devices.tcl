@@ -192,9 +192,9 @@ proc cap_pins {item island y sheet_left top bottom mirror} {
     return $item
 }
 
-# Units next to the island are connected, and the spares further out have
-# both plates on the bottom net. Mirrored, the island is on the left.
-proc cap_array {side count connected top bottom {mirror 0}} {
+# A row of units whose top plates rise to one strap that runs to the island.
+# Mirrored, the island is on the left.
+proc cap_array {side count top bottom {mirror 0}} {
     set def [generate cap_cmim w $side l $side]
     set unit [expr {$side + 1.2}]
     set pitch [expr {$unit + 0.4}]
@@ -208,26 +208,13 @@ proc cap_array {side count connected top bottom {mirror 0}} {
     set sheet_right [expr {$right + $unit / 2.0}]
     set island [expr {$sheet_right + 1.5}]
     set item [item_new [expr {$island + 0.5 - $sheet_left}] [expr {2 * $strap_high}]]
-    set spares [expr {$count - $connected}]
     dict lappend item rects [list metal5 $sheet_left [expr {-$unit / 2.0}] $sheet_right [expr {$unit / 2.0}]]
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$left + $i * $pitch}]
         dict lappend item cells [list $def $x 0]
-        if {$i >= $spares} {
-            dict lappend item rects [list metal6 [expr {$x - $plate}] 0 [expr {$x + $plate}] $strap_high]
-        } else {
-            dict lappend item rects [list metal6 [expr {$x - $plate}] [expr {-$strap_high}] [expr {$x + $plate}] 0]
-            dict lappend item rects [list via5 [expr {$x - 0.31}] [expr {-$strap_mid - 0.31}] [expr {$x + 0.31}] [expr {-$strap_mid + 0.31}]]
-            # a narrow tab of the bottom plate under the via only
-            dict lappend item rects [list metal5 [expr {$x - 0.5}] [expr {-$strap_mid - 0.5}] [expr {$x + 0.5}] [expr {-$unit / 2.0}]]
-        }
+        dict lappend item rects [list metal6 [expr {$x - $plate}] 0 [expr {$x + $plate}] $strap_high]
     }
-    set first [expr {$left + $spares * $pitch}]
-    dict lappend item rects [list metal6 [expr {$first - $plate}] $strap_low [expr {$island + 0.82}] $strap_high]
-    if {$spares > 0} {
-        set last [expr {$left + ($spares - 1) * $pitch}]
-        dict lappend item rects [list metal6 [expr {$left - $plate}] [expr {-$strap_high}] [expr {$last + $plate}] [expr {-$strap_low}]]
-    }
+    dict lappend item rects [list metal6 [expr {$left - $plate}] $strap_low [expr {$island + 0.82}] $strap_high]
     return [cap_pins $item $island $strap_mid $sheet_left $top $bottom $mirror]
 }
 

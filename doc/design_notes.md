@@ -48,6 +48,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - The dummy was moved 0.05 um to the right, because the wider fingers brought its Metal2 within 0.21 um of the switch's.
 - The fast bounce at slow_cold with the rail centred at 1.45 V missed its row at 0.512 dB, and a C1 gate of 4.6 um put the flatness at 0.52 dB. The smaller neutralization alone brought it to 0.476 dB (scratch run, 2.0 um units), and a 4.3 um gate to 0.414 dB with the flatness at 0.387 dB. The four cases read 0.365, 0.414 and 0.371 dB at worst at tt, slow_cold and fast_hot (fast_bounce deck by scripts/run_deck.tcl, extracted core).
 
+- With the selected tap on held, as at every decision near that rail, the pedestal missed at fast_hot with 0.2 V held: -2.34 mV (pedestal bench with on_tap, extracted core of accdfa8, the first run of the pedestal_on_tap row). The switch's residue rose with held at every corner, by about 10 mV/V at fast_hot and 5 mV/V at slow_cold. The dummy and neutralization had been trimmed with tap 32 selected, where the steered preamp lifted held by up to 3.9 mV at 0.2 V held and hid the residue.
+  - The cause was node a's capacitance. With the switch open, node a carried 172 to 185 fF and held 298 to 340 fF (a scratch AC deck driving each node at 0.6 to 2 GHz, extracted core). While the switch still conducts on the sh edge its channel charge divides in proportion to those capacitances, so held took up to 64 percent of it. Only a fast edge splits it evenly. The switch sits furthest from that limit where its overdrive is largest, at fast_hot and low held, so the half-size dummy took too little there.
+  - C2 went from one 2 um unit to four 4.1 um units (103 fF) and C1 from eleven to all sixteen of its units, which keeps the compensation and brings node a near held. With 97 and 31 fF added in a scratch copy of the extracted netlist, the pedestal with the tap on held read +1.34 to +2.14 mV over the corners and held values, flat within 0.15 mV at each corner. The dummy then went back to exactly half the switch (two 4 um fingers), which read -0.90 to -0.46 mV.
+  - The preamp's pull alone then separated the tap 32 cases, +3.9 mV at fast_hot with 0.2 V held. It depends on the sign of held minus vth, and larger neutralization lowers it below vth and raises it above. Units of 2.1, 2.6 and 3.0 um pulled held by +3.9, +2.3 and +0.8 mV at fast_hot with 0.2 V held, and by +0.4, +1.5 and +2.5 mV at slow_cold with 0.4 V held (scratch copies). 2.6 um units were drawn.
+  - On the extraction of the new drawing the pedestal reads -0.81 to -0.51 mV with the tap on held and -0.57 to +1.58 mV with tap 32 over the three corners, and the front end's static error with the tap on held (held_error_mv) +0.19 to +0.52 mV against -1.57 to +2.23 mV before (pedestal deck by scripts/run_deck.tcl). The flatness reads 0.20, 0.27 and 0.19 dB at tt, slow_cold and fast_hot, and the least input impedance fell from 1325 to 1105 ohm at slow_cold, because C1 is larger.
+
 ## Preamplifier and latch
 
 - With 15 kohm loads the preamp pair fell into triode at fast_hot and vcm 0.2 V (Vsd minus Vdsat of -75 mV, gain 2). The bias is PTAT, so the tail runs at 25, 41 and 67 uA at slow_cold, tt and fast_hot, and the output common mode follows it. The loads are now 10.9 kohm, which leaves 40 mV of margin at fast_hot.
@@ -100,7 +106,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Under signoff, OMP_NUM_THREADS is 1, and OpenROAD's busy-waiting threads slowed global placement from under a second to 52 s on a loaded machine. scripts/flow.tcl sets OMP_WAIT_POLICY to PASSIVE and takes the thread count from the cores.
 
 - Once the model took its pedestal and offset from threshold runs at taps 8, 32 and 56, the planted attenuator-leg fault was no longer caught on the model_gain row. With a third of the rail on held no trip point lay in the runs' window, the bench exited with 1, and signoff read no gain at all (clean-clone CI run of 5bd8df7). The bench now prints the attenuator's gain as soon as its run is read, and a later failure withholds only the figures still due, whose rows then fail for want of a figure.
-- trip_error, the transistors' 50 percent point against the ideal tap on the rail, missed its project row of 6.25 mV at fast_hot at tap 8. With held at the tap, fast_hot leaves held below node a near tap 8 and slow_cold above it near tap 56, because the switch's residue at both corners rises with held. The two ends lay 12.55 mV apart against the 12.5 mV between the row's two sides, so no trim of the dummy centres them, and a wider dummy lifts fast_hot by 4.2 mV and slow_cold by 2.7 mV on the rail for each 0.1 um of a finger. Attempts (model bench, extracted core): 4.2 um fingers with 2.45 um neutralization read 9.45 mV at fast_hot, 4.25 um with 2.0 um 7.45 mV, and 4.28 um with 2.1 um 6.45 mV at fast_hot (tap 8) and 6.09 mV at slow_cold (tap 56). The last is kept and the row stays open with its best figure of 6.45 mV. A residue that does not rise with held, or a smaller spread between the corners, would close it.
+- trip_error, the transistors' 50 percent point against the ideal tap on the rail, missed its project row of 6.25 mV at fast_hot at tap 8. With held at the tap, fast_hot leaves held below node a near tap 8 and slow_cold above it near tap 56, because the switch's residue at both corners rises with held. The two ends lay 12.55 mV apart against the 12.5 mV between the row's two sides, so no trim of the dummy centres them, and a wider dummy lifts fast_hot by 4.2 mV and slow_cold by 2.7 mV on the rail for each 0.1 um of a finger. Attempts (model bench, extracted core): 4.2 um fingers with 2.45 um neutralization read 9.45 mV at fast_hot, 4.25 um with 2.0 um 7.45 mV, and 4.28 um with 2.1 um 6.45 mV at fast_hot (tap 8) and 6.09 mV at slow_cold (tap 56). The last is kept and the row stays open with its best figure of 6.45 mV. A residue that does not rise with held, or a smaller spread between the corners, would close it. The residue's rise with held came from node a's capacitance (attenuator and sample-and-hold above). With node a brought near held, the dummy at exactly half the switch and 2.6 um neutralization units, the row reads 0.10 to 0.74 mV over the three corners, worst at fast_hot (signoff sim of the model bench at tt, slow_cold and fast_hot, extracted core).
 
 ## Benches
 
@@ -110,21 +116,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted hand-drawn core with 2.1 um neutralization units, 4.28 um dummy fingers and the 4.3 um C1 gate (`tclsh scripts/crossings.tcl 6`, the script of make crossings, run by hand on commit 628a1ea). The pedestal is read 100 ps before lat rises.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow (ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, sf, fs, ss with bcs passives at slow_cold, ff with wcs passives at fast_hot), on the extracted hand-drawn core with C2 of four 4.1 um units, all sixteen C1 units, 4 um dummy fingers and 2.6 um neutralization units (`tclsh scripts/crossings.tcl 2`, the script of make crossings, run by hand on this circuit before it was committed). The pedestal is read 100 ps before lat rises, with tap 32 selected and with the tap on held (on_tap=1).
 
 | Bench | Figure | slow_hot | fast_hot_lv | fast_cold | sf | fs | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| attenuator_ac | flatness_db | 0.271 | 0.132 | 0.204 | 0.119 | 0.149 | 0.256 | 0.125 |
-| attenuator_ac | zin_min_ohm | 1334 | 1428 | 1417 | 1367 | 1378 | 1440 | 1313 |
-| pedestal vheld=0.2 | pedestal_mv | 2.16 | 3.62 | 0.71 | 0.98 | 0.46 | 2.55 | 0.10 |
-| pedestal vheld=0.4 | pedestal_mv | 2.32 | 1.06 | 0.36 | 1.07 | 0.98 | 1.92 | 0.33 |
-| decision vcm=0.2 | decision_ns | 1.550 | 1.097 | 0.612 | 0.924 | 0.958 | 1.382 | 0.805 |
+| attenuator_ac | flatness_db | 0.324 | 0.190 | 0.109 | 0.184 | 0.211 | 0.238 | 0.197 |
+| attenuator_ac | zin_min_ohm | 1111 | 1214 | 1205 | 1151 | 1158 | 1224 | 1094 |
+| pedestal vheld=0.2 | pedestal_mv | 0.18 | 2.30 | 0.81 | 0.42 | 0.46 | 0.38 | 0.13 |
+| pedestal vheld=0.4 | pedestal_mv | 2.51 | 1.34 | 0.53 | 0.61 | 0.75 | 0.90 | 0.82 |
+| pedestal vheld=0.2 on_tap=1 | pedestal_mv | 0.20 | 0.39 | 1.18 | 0.71 | 0.72 | 0.51 | 0.84 |
+| pedestal vheld=0.4 on_tap=1 | pedestal_mv | 0.16 | 0.41 | 1.17 | 0.69 | 0.70 | 0.51 | 0.75 |
+| decision vcm=0.2 | decision_ns | 1.550 | 1.091 | 0.613 | 0.921 | 0.960 | 1.378 | 0.803 |
 | startup | bias_ua | 11.5 | 15.5 | 9.9 | 10.4 | 10.3 | 8.1 | 13.6 |
-| wake | wake_ns | 73.7 | 72.7 | 71.4 | 72.2 | 72.2 | 72.8 | 72.1 |
+| wake | wake_ns | 73.7 | 72.7 | 71.4 | 72.1 | 72.2 | 72.8 | 72.1 |
 | string | settle_error_mv | 0.43 | 0.09 | 0.04 | 0.11 | 0.09 | 0.37 | 0.10 |
 | string | tap_error_mv | 0.002 | 0.001 | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 |
 
-- Every block works at every crossing, and every row but the pedestal is met. The flatness is 0.27 dB at worst (ss, 1.08 V, 125 C) and the decision 1.55 ns there.
-- The pedestal misses at three crossings: 3.62 mV at ff, 1.08 V and 125 C with 0.2 V held, 2.55 mV at ss with bcs passives with 0.2 V held, and 2.16 and 2.32 mV at ss, 1.08 V and 125 C. These are listed on signoff/pending. With held 100 mV from the selected tap the preamp's swing moves held by up to 3.6 mV, and the smaller neutralization that meets the row at the three corners enlarges it. The previous sizes (2.45 um units, 4.2 um fingers) read 1.87, 0.36 and 1.54 mV at ff, 1.08 V and 125 C, 0.49, 0.41 and 3.05 mV at ss, 1.08 V and 125 C, and 1.06, 0.66 and 2.11 mV at ss with bcs passives, for held 0.2, 0.3 and 0.4 V (scratch copy, same deck), so they missed at two crossings and at two of the three corners. Cutting the swing's path back to held belongs with the clocked isolation, whose review decides on the neutralization.
+- Every block works at every crossing, and every row but the pedestal with tap 32 is met. The flatness is 0.32 dB at worst (ss, 1.08 V, 125 C) and the decision 1.55 ns there.
+- With the tap on held the pedestal is 1.18 mV or less at every crossing. With tap 32 it misses at two: 2.51 mV at ss, 1.08 V and 125 C with 0.4 V held, and 2.30 mV at ff, 1.08 V and 125 C with 0.2 V held. Both have held 100 mV from the tap, where the preamp's pull adds to the residue, and they are listed on signoff/pending. Before node a was matched to held, with 2.1 um neutralization and 4.28 um dummy fingers, the same deck missed at three crossings with tap 32 (3.62 mV at worst, at ff, 1.08 V and 125 C with 0.2 V held), and the on-tap case had not been run.
 - On the router-made drawing (commit d04841b, pedestal read halfway between sh and lat) every row was met at every crossing. The 6 um sh stack had read 2.21 mV at ff with wcs passives, which is why the stack was widened (attenuator and sample-and-hold above).
 - With the 8 um switch the decision took 2.03 ns at ss, 1.08 V and 125 C. The SR latch's inverters and NAND gates were doubled to 6 um and the tail and clock inverter widened by a third, and the same deck then read 1.80 ns (scripts/run_deck.tcl slow_hot benches/decision.sp vcm=0.2). The flatness then missed at that crossing (0.56 dB) and at ss with bcs passives (0.75 dB), which the 16 um switch mended.
