@@ -124,12 +124,12 @@ The third round read the landed design with every row met: the netlists and benc
      - With a DC rail held at the latch edge sits 0.9 to 1.9 mV above rail/4, and no row saw it.
      - serious
      - The pedestal bench prints held_error_mv, held 100 ps before lat against the attenuator's own DC output, at held 0.2, 0.3 and 0.4 V. A row at 1.0 mV comes with the clocked isolation.
-     - ``held_error_mv`` from the pedestal bench (clean-clone CI run of 628a1ea, extracted core), at held 0.2, 0.3 and 0.4 V: +1.51, +0.98 and +1.80 mV at tt, +2.28, +1.94 and +2.68 mV at slow_cold, +2.36, -0.44 and +0.15 mV at fast_hot. Over the planned 1.0 mV at six of nine points. In the run of 5bd8df7, before the neutralization was resized, it was over at four.
+     - ``held_error_mv`` from the pedestal bench (clean-clone CI run of 532e412, extracted core), at held 0.2, 0.3 and 0.4 V with the tap on held: +0.26, +0.23 and +0.22 mV at tt, +0.52, +0.47 and +0.48 mV at slow_cold, +0.19, +0.23 and +0.21 mV at fast_hot, within the planned 1.0 mV. With tap 32 selected the preamp's pull adds up to 2.3 mV at 0.2 and 0.4 V held.
    * - R21
      - The pedestal row read held halfway between sh and lat, where held still moves by about 1 mV/ns.
      - serious
      - The row reads held 100 ps before lat, the offset bench's instant, and the bench prints the drift from the sample to that instant.
-     - Pedestal row, read 100 ps before lat rises (clean-clone CI run of 628a1ea, extracted core): 0.76, 0.23 and 1.05 mV at tt, 1.46, 1.11 and 1.85 mV at slow_cold, 1.60, 1.17 and 0.58 mV at fast_hot, with held drifting 1.1 to 7.4 mV from 100 ps after the sample to that instant. Met, with 2.1 um neutralization units and 4.28 um dummy fingers after four attempts (design notes). ``make crossings`` on the same sources misses at three crossings (3.62 mV at worst, ff at 1.08 V and 125 C with 0.2 V held), listed on signoff/pending.
+     - Pedestal row, read 100 ps before lat rises (clean-clone CI run of 532e412, extracted core): 0.45, 0.73 and 0.67 mV at tt, 0.57, 0.56 and 1.01 mV at slow_cold, 1.58, 0.74 and 0.52 mV at fast_hot, with held drifting 1.3 to 5.9 mV from 100 ps after the sample to that instant. ``make crossings`` misses at two crossings with tap 32 (2.51 mV at worst, ss at 1.08 V and 125 C with 0.4 V held), listed on signoff/pending (R38).
    * - R22
      - The sweep row sat at its limit because two samples lay within 1 mV of tap 32, and the bench assumed a sampling instant 47 to 93 ps off the measured one.
      - serious
@@ -194,7 +194,7 @@ The third round read the landed design with every row met: the netlists and benc
      - trip_error allows 1.56 mV at the comparator while the single-term targets sum to 2.5 mV.
      - serious
      - trip_error binds the sum. The single-term figures keep the budget table's values as diagnoses.
-     - Project row trip_error (model bench, worst of taps 8, 32 and 56): 4.13, 6.09 and 6.45 mV at tt, slow_cold and fast_hot (clean-clone CI run of 628a1ea), against 3.52, 4.59 and 9.45 mV in the run of 5bd8df7. fast_hot misses at tap 8 by 0.2 mV after three attempts on the hand-drawn core and is pending with its best figure, because fast_hot at tap 8 and slow_cold at tap 56 lie 12.55 mV apart (design notes).
+     - Project row trip_error (model bench, worst of taps 8, 32 and 56): 0.13, 0.10 and 0.74 mV at tt, slow_cold and fast_hot (clean-clone CI run of 532e412), met since node a was matched to held (R38).
    * - R35
      - A sampling delay line would register the previous decision and move the tap in hold.
      - serious
@@ -209,7 +209,12 @@ The third round read the landed design with every row met: the netlists and benc
      - The 16 um NMOS and 2 um PMOS switch couple node a to held by about 1.8 fF through their own straps, so 1.5 fF cannot be met by drawing.
      - serious
      - The wiring adds 0.3 fF or less, about 2.1 fF in all.
-     - 2.71 fF of a to held in the extraction, of which about 2.4 fF is the switches' own (R18).
+     - 2.70 fF of a to held in the extraction, of which about 2.4 fF is the switches' own (R18).
+   * - R38
+     - With the tap on held, fast_hot read -2.34 mV at 0.2 V held.
+     - serious
+     - Node a matched to held's capacitance, dummy exactly half, 2.6 um neutralization.
+     - Project row pedestal_on_tap: 0.81 mV at worst (clean-clone CI run of 532e412).
 
 The change of the preamp (equalizer, sinks, 22 kohm loads and, at first, no neutralization) was read before it was built by a reviewer who had only the specification, the plan and the change. Its findings:
 

@@ -35,37 +35,38 @@ cmp is 1 when rail/4 lies above the selected tap. Tap k sits at reflo + k (refhi
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on a clean clone of commit 628a1ea (`signoff run` of signoff/core.toml and signoff/sampler.toml on 8 cores). signoff/core.toml ends in SIGNOFF PASS and signoff/sampler.toml in SIGNOFF OPEN, with its one open item, the trip_error project row, on signoff/pending. The commits after it change only the documents, the plots, a comment and the pending list. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its hand-drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
+The figures come from the whole run of `.ci/run` on a clean clone of commit 532e412 (`signoff run` of signoff/core.toml and signoff/sampler.toml on 8 cores), and both configurations end in SIGNOFF PASS. The commits after it change only the documents and the plots. The core (attenuator, sample-and-hold, preamp and latch) is simulated from Magic's extraction of its hand-drawn layout, with capacitance only. The string, the bias and the clock generator are schematics with estimated wire loads, so signoff labels such a mixed run "schematic". The model's figures come from the real-number model with parameters from block runs at the same corner, and the logic and flow figures from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.133 | 0.387 | 0.123 | met (extracted core) |
-| pedestal 100 ps before lat, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.76 / 0.23 / 1.05 | 1.46 / 1.11 / 1.85 | 1.60 / 1.17 / 0.58 | met (extracted core), missed at three crossings run by hand, pending |
-| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.40 / 1.39 | 0.80 / 0.79 | met (extracted core) |
-| offset_sigma, 30 samples | at most 3 mV | 1.62 | | | met (extracted core), tt in CI |
-| wake_time | at most 500 ns | 72.2 | 72.9 | 12.1 | met (extracted core) |
+| attenuator_flatness, worst over rail 0.8 to 1.6 V | at most 0.5 dB | 0.197 | 0.269 | 0.187 | met (extracted core) |
+| pedestal 100 ps before lat, tap 32, held 0.2 / 0.3 / 0.4 V | at most 2 mV | 0.45 / 0.73 / 0.67 | 0.57 / 0.56 / 1.01 | 1.58 / 0.74 / 0.52 | met (extracted core), missed at two crossings run by hand, pending |
+| pedestal_on_tap, taps 0 / 32 / 63 at held 0.2 / 0.3 / 0.4 V (project row) | at most 2 mV | 0.72 / 0.73 / 0.70 | 0.54 / 0.56 / 0.51 | 0.81 / 0.74 / 0.73 | met (extracted core), and at every crossing |
+| decision_time, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.39 / 1.39 | 0.80 / 0.78 | met (extracted core) |
+| offset_sigma, 30 samples | at most 3 mV | 1.78 | | | met (extracted core), tt in CI |
+| wake_time | at most 500 ns | 72.2 | 72.9 | 72.1 | met (extracted core) |
 | bias_startup, worst of ramps of 10 ns, 1 us and 1 ms | at least 1 uA | 10.4 | 6.5 | 16.9 | met (schematic, the bias is not drawn) |
-| active_current | at most 300 uA | 143.5 | | | met (extracted core) |
-| model_agreement | at most 8 mV | 0.47 | 0.25 | 0.20 | met (model against the extracted core) |
+| active_current | at most 300 uA | 144.5 | | | met (extracted core) |
+| model_agreement | at most 8 mV | 0.46 | 0.39 | 0.27 | met (model against the extracted core) |
 | model_gain (project row) | 0.2475 to 0.2525 | 0.2500 | 0.2500 | 0.2500 | met (block run of the extracted core) |
-| trip_error, worst of taps 8, 32 and 56 (project row) | at most 6.25 mV | 4.13 | 6.09 | 6.45 | missed at fast_hot (extracted core), pending |
+| trip_error, worst of taps 8, 32 and 56 (project row) | at most 6.25 mV | 0.13 | 0.10 | 0.74 | met (extracted core) |
 | sweep_typical | at most 1 count | 0.21 | | | met (extracted core) |
-| sweep_corners | at most 1 count | 0.21 | 1.0 | 0.21 | met (extracted core), at the limit at slow_cold |
-| fast_bounce, worst of four cases (project row) | at most 0.5 dB | 0.36 | 0.41 | 0.37 | met (extracted core) |
+| sweep_corners | at most 1 count | 0.21 | 0.21 | 0.21 | met (extracted core) |
+| fast_bounce, worst of four cases (project row) | at most 0.5 dB | 0.37 | 0.45 | 0.38 | met (extracted core) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0, 13.05 ns, 0.076 ns | | | met (stock flow, worse of its slow and fast corners) |
-| input_impedance (stretch) | at least 1 kohm | 1372 | 1325 | 1427 | met (extracted core) |
+| input_impedance (stretch) | at least 1 kohm | 1154 | 1105 | 1212 | met (extracted core) |
 | powerdown_current (stretch) | at most 50 nA | 12.6 | | | met (extracted core) |
 
-The pedestal row reads held 100 ps before lat rises, where the comparator uses it. The switch's charge residue differs by about 2.6 mV between slow_cold and fast_hot, and with held 100 mV from the selected tap the preamp's swing moves held by up to 3 mV more. Neutralization capacitors of 2.1 um, below the pair's gate-drain capacitance, and dummy fingers of 4.28 um meet the row at the three corners. At three of the seven crossings, run by hand with make crossings, the row misses (3.62 mV at worst, at ff, 1.08 V and 125 C with 0.2 V held), and signoff/pending lists them. The same spread of the front end's static error leaves trip_error 0.2 mV over its limit at fast_hot (design notes). At fast_hot the wake bench finds the first cycle after release already right, so it reads 12.1 ns where tt and slow_cold need three more cycles. That was not investigated further.
+The pedestal rows read held 100 ps before lat rises, where the comparator uses it. C2 brings node a to about the capacitance of held, so the switch's channel charge splits evenly between them at any edge rate, and the dummy of exactly half the switch cancels it within 1 mV at every corner and held value. With the selected tap on held the pedestal is -0.81 to -0.51 mV, and held at the latch edge lies 0.19 to 0.52 mV above node a's DC value. With held 100 mV from the selected tap the preamp's swing pulls held by up to 2.4 mV more, and the 2.6 um neutralization balances that pull between held below and above vth. At two of the seven crossings, run by hand with make crossings, the tap 32 case misses (2.51 mV at worst, at ss, 1.08 V and 125 C with 0.4 V held), and signoff/pending lists them. The on-tap case is 1.18 mV or less at every crossing.
 
-The sweep samples at 1.5 degrees from the bounce's zero crossing, taken from the measured sh instant. It counts 12, 12, 12, 9, 6, 3, 0 and 0 for taps 0 to 56 at tt and fast_hot, with tap 32 at 7 at slow_cold, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. Two of the twelve samples at tap 32 lie within 1 mV of the tap at node a. The least margin of held over vth at the latch edge is 0.02, 1.11 and 0.45 mV at tt, slow_cold and fast_hot, all at tap 32, and every decision follows the sign of that margin. `make sweep-worst-phase` at slow_cold with the samples at 15 degrees counts within 0.79 of the ideal, with a least margin of 0.10 mV at tap 24, where two decisions went against their sign (run by hand on 628a1ea).
+The sweep samples at 1.5 degrees from the bounce's zero crossing, taken from the measured sh instant. It counts 12, 12, 12, 9, 6, 3, 0 and 0 for taps 0 to 56 at every corner, against ideal counts of 12, 12, 12, 8.79, 6, 3.21, 0 and 0. Two of the twelve samples at tap 32 lie within 1 mV of the tap at node a. The least margin of held over vth at the latch edge is 0.49, 0.16 and 0.60 mV at tt, slow_cold and fast_hot, all at tap 32, and every decision follows the sign of that margin. `make sweep-worst-phase` at slow_cold with the samples at 15 degrees counted within 0.79 of the ideal on 628a1ea, before node a was matched to held, and has not been run since.
 
-The comparator's trip point through the string lies -0.14 to -0.90 mV from held at taps 0, 8, 32, 56 and 63 over the three corners (make systematic-offset on 628a1ea, run by hand), within 0.5 mV at 8 of the 15 points, with no stub in the drawing. The latch's kick on held and vth is still 7.0 to 11.7 mV (make kickback on 628a1ea). Cutting it is the next change.
+The comparator's trip point through the string lay -0.14 to -0.90 mV from held at taps 0, 8, 32, 56 and 63 over the three corners, and the latch's kick on held and vth 7.0 to 11.7 mV (make systematic-offset and make kickback on 628a1ea, before node a was matched to held and the neutralization enlarged, not run since). Cutting the kick is the next change.
 
-The planted faults of signoff/sampler.toml are judged at every corner. The sequencer that counts the decision at the tap change fails the logic bench, and the attenuator leg one unit short fails the flatness row and the model_gain row, where the gain moves to 1/3. The dummy driven by the wrong phase fails the pedestal row (52 to 85 mV). The layout's dummy gate on the wrong phase fails LVS (signoff/core.toml).
+The planted faults of signoff/sampler.toml are judged at every corner. The sequencer that counts the decision at the tap change fails the logic bench, and the attenuator leg one unit short fails the flatness row and the model_gain row, where the gain moves to 1/3. The dummy driven by the wrong phase fails the pedestal row (49 to 78 mV). The layout's dummy gate on the wrong phase fails LVS (signoff/core.toml).
 
-The drawn core is 17,451 um2 with 767 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
+The drawn core is 17,451 um2 with 774 fF of extracted wiring capacitance, and it is clean in the kit's DRC and matches its schematic in LVS. Its picture is doc/core_layout.png. signoff/pending lists every row and part that is still open, with its reason, and CI prints it.
 
 ## Tools
 
@@ -121,24 +122,24 @@ The runs that cover the plan's review are make targets run by hand. They take th
 
 ## CPU time
 
-ngspice CPU time of each bench of signoff/sampler.toml in the whole run of `.ci/run` on a clean clone of commit 628a1ea with 8 cores, one thread a run, from `make cpu`. Three kickback runs at the lowest priority shared the machine. The rows of signoff/sampler.toml took 29 minutes of wall time and its planted faults 12.5 minutes more, and `.ci/run` took 42 minutes in all, against about an hour for the run of 5bd8df7, which shared the machine with more runs. signoff/core.toml adds under a minute.
+ngspice CPU time of each bench of signoff/sampler.toml in the whole run of `.ci/run` on a clean clone of commit 532e412 with 8 cores, one thread a run, from `make cpu`. Two runs of `make plots` at the lowest priority shared the machine. The rows of signoff/sampler.toml took 58 minutes of wall time and its planted faults 22 minutes more, and `.ci/run` took about 100 minutes in all, against 42 minutes for the run of 628a1ea. Decks ran about twice as long on this machine as in that run: the pedestal deck on the circuit of 628a1ea took about 240 s here with eight runs at once, against 112 s there. The pedestal_on_tap row adds nine pedestal runs. The sweep's longest run took 23 minutes, so the sweep and model benches are given 40 minutes. signoff/core.toml adds under a minute.
 
 | Bench | Runs | CPU in all (s) | Longest run (s) | Longest at |
 |---|---|---|---|---|
-| attenuator_ac | 3 | 4 | 1.7 | tt |
-| current | 1 | 179 | 179.1 | tt |
-| decision | 6 | 772 | 138.1 | tt_vcm_0.4 |
-| fast_bounce | 12 | 2211 | 283.7 | tt_bounce_case_1 |
+| attenuator_ac | 3 | 7 | 3.4 | slow_cold |
+| current | 1 | 378 | 378.1 | tt |
+| decision | 6 | 987 | 171.8 | tt_vcm_0.4 |
+| fast_bounce | 12 | 3789 | 643.0 | tt_bounce_case_1 |
 | flow | 1 | command bench, not timed here | | |
 | logic | 1 | command bench, not timed here | | |
 | model | 3 | command bench, not timed here | | |
-| offset | 30 | 4654 | 182.3 | tt_sample_28 |
-| pedestal | 9 | 973 | 112.8 | fast_hot_vheld_0.4 |
-| startup | 3 | 1 | 0.5 | tt |
-| sweep | 3 | 2140 | 722.8 | fast_hot |
-| wake | 3 | 367 | 144.3 | fast_hot |
+| offset | 30 | 9142 | 352.4 | tt_sample_30 |
+| pedestal | 18 | 3475 | 228.3 | fast_hot_vheld_0.3 |
+| startup | 3 | 3 | 0.9 | slow_cold |
+| sweep | 3 | 4170 | 1401.3 | fast_hot |
+| wake | 3 | 800 | 336.3 | fast_hot |
 
-The model bench runs eleven ngspice decks of its own at each corner, about 15 minutes of CPU a corner. The flow bench takes about 2 minutes on 8 cores, and the logic bench a few seconds.
+The model bench runs eleven ngspice decks of its own at each corner, about 64 minutes of CPU and 22 minutes of wall time a corner in this run. The flow bench takes about 2 minutes on 8 cores, and the logic bench a few seconds.
 
 ## Documents
 

@@ -40,11 +40,12 @@ Tap k sits at reflo + k (refhi - reflo) / 64, so with the bench levels tap 0 is 
 | vddq | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 125 | C |
 | Sensed rail | 0.8 | 1.2 | 1.6 | V |
+| Sensed rail source impedance | | 10 | | ohm |
 | reflo | | 0.2 | | V |
 | refhi | | 0.4 | | V |
 | Clock | | 50 | | MHz |
 
-The corners of every figure below are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs).
+The corners of every figure below are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Every figure is taken with the rail driven through that source impedance. The sampler draws a kick of charge from its rail pin at the sampling instant, so the sample and the pedestal move with the resistance of the sense line.
 
 ## Timing
 
@@ -86,43 +87,44 @@ The stock OpenROAD flow takes the sequencer to a routed block on sg13g2_stdcell 
 
 ## Electrical characteristics
 
-Every figure comes from the whole sign-off run of `.ci/run` on a clean clone of commit 628a1ea (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure comes from the whole sign-off run of `.ci/run` on a clean clone of commit 532e412 (`signoff run signoff/sampler.toml`), unless the table says otherwise. "Extracted" means the drawn core from Magic's extraction with the string, bias and clock generator as schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|---|---|
-| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.13 | 0.39 | 0.12 | extracted |
-| Hold pedestal, 100 ps before lat rises | held 0.2 / 0.3 / 0.4 V, tap 32 | at most 2 mV | 0.76 / 0.23 / 1.05 | 1.46 / 1.11 / 1.85 | 1.60 / 1.17 / 0.58 | extracted |
-| Held at the latch edge minus the attenuator's DC output | held 0.2 / 0.3 / 0.4 V, tap 32 | none | +1.51 / +0.98 / +1.80 | +2.28 / +1.94 / +2.68 | +2.36 / -0.44 / +0.15 | extracted |
-| Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.40 / 1.39 | 0.80 / 0.79 | extracted |
-| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.62 | | | extracted |
-| Wake-up, pd release to first valid decision | bias start-up included | at most 500 ns | 72.2 | 72.9 | 12.1 | extracted |
+| Attenuator gain departure, DC to 500 MHz | rail 0.8 to 1.6 V, S/H tracking | at most 0.5 dB | 0.20 | 0.27 | 0.19 | extracted |
+| Hold pedestal, 100 ps before lat rises | held 0.2 / 0.3 / 0.4 V, tap 32 | at most 2 mV | 0.45 / 0.73 / 0.67 | 0.57 / 0.56 / 1.01 | 1.58 / 0.74 / 0.52 | extracted |
+| Hold pedestal, 100 ps before lat rises | held 0.2 / 0.3 / 0.4 V, taps 0 / 32 / 63 | at most 2 mV (project) | 0.72 / 0.73 / 0.70 | 0.54 / 0.56 / 0.51 | 0.81 / 0.74 / 0.73 | extracted |
+| Held at the latch edge minus the attenuator's DC output | held 0.2 / 0.3 / 0.4 V, taps 0 / 32 / 63 | none | +0.26 / +0.23 / +0.22 | +0.52 / +0.47 / +0.48 | +0.19 / +0.23 / +0.21 | extracted |
+| Decision time from lat | 5 mV overdrive, vcm 0.2 / 0.4 V | at most 2 ns | 0.94 / 0.94 | 1.39 / 1.39 | 0.80 / 0.78 | extracted |
+| Offset sigma, untrimmed | 30 seeded samples | at most 3 mV | 1.78 | | | extracted |
+| Wake-up, pd release to first valid decision | first release after the supply comes up, bias start-up included | at most 500 ns | 72.2 | 72.9 | 72.1 | extracted |
 | Bias current 1 us after a supply ramp | ramps of 10 ns, 1 us and 1 ms from the zero-current state, least | at least 1 uA | 10.4 | 6.5 | 16.9 | schematic |
-| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 143.5 | | | extracted |
+| Active current | 50 MS/s, vddq plus the rail's draw | at most 300 uA | 144.5 | | | extracted |
 | Power-down current | vddq, attenuator excluded | at most 50 nA (stretch) | 12.6 | | | extracted |
-| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1372 | 1325 | 1427 | extracted |
-| Fast bounce, crest recorded against DC | 150 mV at 350, 400 and 500 MHz on 1.2 V and 500 MHz on 1.45 V, worst, at the sampler's own sampling instant | at most 0.5 dB (project) | 0.36 | 0.41 | 0.37 | extracted |
-| Sampling instant, lead on the sh midpoint | 150 mV, the four cases | none | 28 to 32 ps | 51 to 70 ps | 10 to 19 ps | extracted |
-| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 0.21 | 1.0 | 0.21 | extracted, with the sequencer in d_cosim |
-| Coarse sweep, least margin of held over vth at the latch edge | bench bounce, samples at 1.5 degrees | none | 0.02 mV | 1.11 mV | 0.45 mV | extracted |
-| Trip point against the ideal tap, on the rail | taps 8, 32, 56, worst | at most 6.25 mV (project) | 4.13 | 6.09 | 6.45 | extracted, missed at fast_hot |
-| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 0.47 | 0.25 | 0.20 | model |
+| Input impedance, least | DC to 1 GHz | at least 1 kohm (stretch) | 1154 | 1105 | 1212 | extracted |
+| Fast bounce, crest recorded against DC | 150 mV at 350, 400 and 500 MHz on 1.2 V and 500 MHz on 1.45 V, worst, at the sampler's own sampling instant | at most 0.5 dB (project) | 0.37 | 0.45 | 0.38 | extracted |
+| Sampling instant, lead on the sh midpoint | 150 mV, the four cases | none | 27 to 36 ps | 62 to 83 ps | 18 to 23 ps | extracted |
+| Coarse sweep, count against the ideal arcsine | bench bounce, 12 decisions a tap | at most 1 count | 0.21 | 0.21 | 0.21 | extracted, with the sequencer in d_cosim |
+| Coarse sweep, least margin of held over vth at the latch edge | bench bounce, samples at 1.5 degrees | none | 0.49 mV | 0.16 mV | 0.60 mV | extracted |
+| Trip point against the ideal tap, on the rail | taps 8, 32, 56, worst | at most 6.25 mV (project) | 0.13 | 0.10 | 0.74 | extracted |
+| Model's 50 percent point against the transistors' | taps 8, 32, 56, on the rail | at most 8 mV | 0.46 | 0.39 | 0.27 | model |
 | Attenuator ratio taken by the model | fitted from 0.8 to 1.6 V | 0.2475 to 0.2525 (project) | 0.2500 | 0.2500 | 0.2500 | extracted block run |
 | Sequencer testbench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | | RTL with the model |
 | Sequencer routing violations, setup and hold slack | stock flow, 50 MHz, 5 percent derate | 0, at least 0 ns | 0, 13.05 ns, 0.076 ns | | | routed, worse of the slow and fast libraries |
 
-The flatness is set at slow_cold with the rail at 1.6 V, where node a sits at 0.4 V and the NMOS switch has the least overdrive. The pedestal is read 100 ps before lat rises, where the comparator uses held. The switch's charge residue differs by about 2.6 mV between slow_cold and fast_hot, and with held 100 mV from the selected tap the preamp's swing moves held by up to 3 mV more, so the pedestal lies closest to its limit at slow_cold with 0.4 V held. At three crossings of the supply, process and temperature ranges it exceeds 2 mV (3.62 mV at worst, at ff, 1.08 V and 125 C with 0.2 V held, make crossings run by hand). The same spread makes the trip point at tap 8 at fast_hot 6.45 mV high on the rail. The fast bounce row takes the recorded crest at the sampler's own sampling instant, which leads the sh midpoint by the figure in the table, and a bounce is asynchronous to the clock, so that lead shifts no recorded value. Two of the sweep's twelve samples at tap 32 fall within 1 mV of the tap, so 5, 6 and 7 all meet the sweep row. At tt one of them lies 0.02 mV above vth at the latch edge. At fast_hot the first cycle after the release is already right, so the wake-up reads one cycle where tt and slow_cold need four.
+The flatness is set at slow_cold with the rail at 1.6 V, where node a sits at 0.4 V and the NMOS switch has the least overdrive. The pedestal is read 100 ps before lat rises, where the comparator uses held. C2 holds node a at about the capacitance of held, so the switch's channel charge splits evenly between them whatever the edge rate, and the dummy of exactly half the switch cancels it. With the selected tap on held, as for every decision near that rail, the pedestal is within 0.81 mV at every corner and held value, and 1.18 mV or less at the crossings of the supply, process and temperature ranges. With held 100 mV from the selected tap the preamp's swing pulls held by up to 2.4 mV more, which brings the tap 32 case to 1.58 mV at fast_hot with 0.2 V held and above 2 mV at two crossings (2.51 mV at worst, at ss, 1.08 V and 125 C with 0.4 V held, make crossings run by hand). Such a sample lies far from the tap, so the pull does not move a decision. The fast bounce row takes the recorded crest at the sampler's own sampling instant, which leads the sh midpoint by the figure in the table, and a bounce is asynchronous to the clock, so that lead shifts no recorded value. Two of the sweep's twelve samples at tap 32 fall within 1 mV of the tap, so 5, 6 and 7 all meet the sweep row. The wake-up figures are for the first pd release after the supply comes up, with the rail stepping 20 mV either side of four times tap 32 at every cycle (5 mV at the comparator), and each corner needs four cycles there.
 
-The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 0.99, 1.87 and 0.65 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
+The noise at the comparator input is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench integrates the preamp's and the latch's input-referred .noise over the bandwidth at the latch edge and adds kT/C of the hold capacitor. It gives 0.98, 1.90 and 0.64 mV rms at tt, slow_cold and fast_hot, and the latch term, taken at its DC balance point, probably reads high.
 
 ## Curves
 
-The three curves below were made by `make plots` on the extracted core of commit 628a1ea, the same circuit as the tables above.
+The three curves below were made by `make plots` on the extracted core of commit 532e412, the same circuit as the tables above.
 
 The attenuator's gain against frequency with the rail at 1.2 V (AC with the S/H tracking, extracted core, `make plots`):
 
 ![Attenuator gain](attenuator_gain.png)
 
-The pedestal magnitude against the held value (pedestal bench, extracted core, `make plots`):
+The pedestal magnitude against the held value with tap 32 selected (pedestal bench, extracted core, `make plots`):
 
 ![Pedestal](pedestal.png)
 
@@ -130,13 +132,13 @@ The decision time from the latch clock edge against the overdrive at vcm 0.2 V (
 
 ![Decision time](decision_time.png)
 
-The distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine. The plot shows taps 16 to 48. It was made by `make distribution` with the model parameters of the clean-clone sign-off run of 628a1ea at tt. Taps 22 to 36 lie within 0.005 of the ideal and taps 38 to 42 within 0.010, and the largest difference is 0.051 at tap 44, at the bounce's edge, where the estimated noise smears the step.
+The distribution on the model with the bench bounce (150 mV at 20.83 MHz around 1.2 V), 1536 decisions a tap over 384 sampling phases, against the ideal arcsine. The plot shows taps 16 to 48. It was made by `make distribution` with the model parameters of the clean-clone sign-off run of 532e412 at tt. Taps 21 to 43 lie within 0.006 of the ideal, and the largest differences are +0.031 at tap 44 and -0.030 at tap 20, at the bounce's edges, where the estimated noise smears the step.
 
 ![Distribution](distribution.png)
 
 ## Layout
 
-The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. Every device is placed at explicit coordinates and every wire drawn as an explicit path. It is 17,451 um2 with 767 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one column with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays under a TopMetal2 lid on vss. The latch sits above the preamp pair as two mirror images about the pair's axis, with its own tap ring, and its trip point lies -0.14 to -0.90 mV from held at taps 0, 8, 32, 56 and 63 over the three corners (`make systematic-offset` on 628a1ea). The supplies are TopMetal1 straps with via arrays, under 1 ohm from the port to every block but the attenuator.
+The core (attenuator, sample-and-hold, preamp and latch) is drawn by layout/core.tcl in Magic from the kit's device generators. Every device is placed at explicit coordinates and every wire drawn as an explicit path. It is 17,451 um2 with 774 fF of extracted wiring capacitance, clean in the kit's DRC and matched in LVS (`signoff run signoff/core.toml`). The input pairs are common-centroid, the attenuator's resistors share one column with end dummies, and C1, C2 and the hold capacitor are unit MIM arrays under a TopMetal2 lid on vss. The latch sits above the preamp pair as two mirror images about the pair's axis, with its own tap ring, and its trip point lay -0.14 to -0.90 mV from held at taps 0, 8, 32, 56 and 63 over the three corners (`make systematic-offset` on 628a1ea, before node a was matched to held and the neutralization enlarged). The supplies are TopMetal1 straps with via arrays, under 1 ohm from the port to every block but the attenuator.
 
 ![Core layout](core_layout.png)
 
@@ -147,12 +149,12 @@ model/sampler_model.sv is a real-number SystemVerilog model of the analog path f
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | gain | 0.25000 | 0.25000 | 0.25001 |
-| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | 0.02 / 0.98 / 1.73 | 1.22 / 1.93 / 2.24 | -1.56 / -0.46 / 0.45 |
-| offset (mV) | -0.58 | -0.75 | -0.32 |
-| noise, estimate (mV rms) | 0.98 | 1.89 | 0.65 |
+| pedestal at held 0.2 / 0.3 / 0.4 V (mV) | 0.28 / 0.23 / 0.20 | 0.53 / 0.47 / 0.44 | 0.23 / 0.22 / 0.20 |
+| offset (mV) | -0.28 | -0.53 | -0.03 |
+| noise, estimate (mV rms) | 0.98 | 1.90 | 0.64 |
 | clk fall to sh fall (ns) | 0.10 | 0.14 | 0.07 |
 | clk fall to lat rise (ns) | 1.33 | 1.51 | 1.34 |
 | decision time (ns) | 0.94 | 1.39 | 0.79 |
-| wake time (ns) | 72.2 | 72.9 | 12.1 |
+| wake time (ns) | 72.2 | 72.9 | 72.1 |
 
-The model reads held at one instant, 100 ps before lat rises. Its pedestal is held there minus gain times the rail, fitted at the trip points of taps 8, 32 and 56, and its offset is the trip point minus gain times the rail minus that pedestal. The pedestal row measures held at the same instant but with tap 32 selected at every held value, so held far from the tap adds the preamp's drift there.
+The model reads held at one instant, 100 ps before lat rises. Its pedestal is held there minus gain times the rail, fitted at the trip points of taps 8, 32 and 56, and its offset is the trip point minus gain times the rail minus that pedestal. The pedestal rows measure held at the same instant, one with tap 32 selected at every held value, where held far from the tap adds the preamp's pull, and one with the tap on held.
